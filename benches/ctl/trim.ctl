@@ -1,0 +1,73 @@
+* trim search at 35 C
+* Rising ramps at 1 mV/us from 0.6 to 1.3 V find, bit by bit, the largest code
+* that releases at or below 1.00 V, and the nearer of it and the next code is kept.
+* force_code >= 0 skips the search.
+setplot const
+let nvref = 0
+let vref35 = vector(2) * 0
+.include vref35.ctl
+
+setplot const
+let target = 1.0
+let vr_at = vector(16) * 0 + 9
+let tried = vector(16) * 0
+let code_trim = 0
+let phase = 0
+if force_code >= 0
+  let code_trim = force_code
+  let phase = 6
+end
+while phase < 6
+  setplot const
+  let trial = -1
+  if phase < 4
+    let trial = code_trim + 8 / (2 ^ phase)
+  end
+  if phase = 4
+    let trial = code_trim
+  end
+  if phase = 5
+    if code_trim < 15
+      let trial = code_trim + 1
+    end
+  end
+  if trial >= 0
+    if tried[trial] = 0
+      .include setcode.ctl
+      alterparam s0 = 0.6
+      alterparam t1 = 700u
+      alterparam s1 = 1.3
+      alterparam t2 = 701u
+      alterparam s2 = 1.3
+      alterparam rsrc = 1k
+      alterparam ic_store = 0.6
+      alterparam iload = 1u
+alterparam rf_amp = 0
+      reset
+      option temp=35
+      tran 0.2u 700u 0 0.2u
+      let trim_vr = 9
+      meas tran trim_vr find v(store) when v(xdut.out)=v(xdut.hystb) rise=1
+      let const.vr_at[const.trial] = trim_vr
+      let const.tried[const.trial] = 1
+      destroy $curplot
+      setplot const
+    end
+    if phase < 4
+      if vr_at[trial] <= target
+        let code_trim = trial
+      end
+    end
+  end
+  let phase = phase + 1
+end
+setplot const
+if force_code < 0
+  if code_trim < 15
+    if abs(vr_at[code_trim + 1] - target) < abs(vr_at[code_trim] - target)
+      let code_trim = code_trim + 1
+    end
+  end
+end
+let trim_release = vr_at[code_trim]
+print code_trim trim_release

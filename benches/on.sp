@@ -1,0 +1,30 @@
+* Load rail after release
+.include wake.inc
+
+.control
+.include ctl/trim.ctl
+
+* Charge STORE through release at 1 mV/us from a ramp behind 100 kOhm. The
+* source is soft enough that charge sharing into the load shows as it would
+* from the pump, and stiff enough to outrun the pump's reverse leakage at
+* fast_hot, which reaches microamps with RF off.
+setplot const
+let trial = code_trim
+.include ctl/setcode.ctl
+alterparam s0 = 0.7
+alterparam t1 = 800u
+alterparam s1 = 1.5
+alterparam t2 = 801u
+alterparam s2 = 1.5
+alterparam rsrc = 100k
+alterparam ic_store = 0.6
+alterparam iload = 1u
+reset
+tran 0.2u 800u 0 0.2u
+set wr_singlescale
+set wr_vecnames
+wrdata on.dat v(store) v(vload) v(xdut.out) v(xdut.hystb)
+destroy $curplot
+
+.include ctl/persist.ctl
+.endc

@@ -1,0 +1,52 @@
+* Wake-path fixture
+.include ../cells/skov_harvest.spice
+.include board.inc
+.include match.inc
+
+* trim code and STORE source, changed between runs by alterparam
+.param b0=0 b1=0 b2=0 b3=1
+.param s0=0.6 t1=700u s1=1.3 t2=1400u s2=0.6 rsrc=1k ic_store=0.6
+.param iload=1u force_code=-1 rf_amp=0
+.csparam vdd_level = {vdd}
+
+* The comparator's release is a regenerative edge inside slow ramps. With
+* ngspice's default truncation tolerance the step runs into it too long and
+* Newton fails ('timestep too small'); a tighter tolerance follows the edge.
+.option trtol=1
+.csparam force_code = {force_code}
+.save v(STORE) v(VLOAD) v(xdut.out) v(xdut.hystb) v(xdut.vref) v(xdut.ready) i(Vsrc)
+
+* STORE from a Thevenin source, with the board's storage capacitor
+Vsrc src 0 PWL(0 {s0} {t1} {s1} {t2} {s2})
+Rsrc src STORE {rsrc}
+Cstore STORE 0 1n
+.ic v(STORE)={ic_store}
+
+* macro, fed from the 50 ohm source and the L-match
+Xdut rf STORE VLOAD T0 T1 T2 T3 0 skov_harvest
+Vrf rf_open 0 sin(0 {rf_amp} 915meg)
+Rsource rf_open rf_feed 50
+Xmatch rf_feed rf 0 lmatch
+
+* Start state of every run: the ladder at its share of STORE, the comparator's
+* first and second stage, its outputs and the load rail all at "below threshold".
+.ic v(xdut.xrect.xs1.p)={0.1 * ic_store} v(xdut.xrect.n1)={0.2 * ic_store}
++ v(xdut.xrect.xs2.p)={0.3 * ic_store} v(xdut.xrect.n2)={0.4 * ic_store}
++ v(xdut.xrect.xs3.p)={0.5 * ic_store} v(xdut.xrect.n3)={0.6 * ic_store}
++ v(xdut.xrect.xs4.p)={0.7 * ic_store} v(xdut.xrect.n4)={0.8 * ic_store}
++ v(xdut.xrect.xs5.p)={0.9 * ic_store}
++ v(xdut.xcmp.o1)={ic_store} v(xdut.xcmp.o2)=0
++ v(xdut.out)=0 v(xdut.hystb)={ic_store} v(VLOAD)=0
+
+* sensor core on the load rail
+Xcore VLOAD 0 sensor_core iload={iload}
+
+* trim straps: a pin is tied to STORE for a one and to VSS for a zero
+RT0H T0 STORE {b0 > 0.5 ? 1 : 1e12}
+RT0L T0 0 {b0 > 0.5 ? 1e12 : 1}
+RT1H T1 STORE {b1 > 0.5 ? 1 : 1e12}
+RT1L T1 0 {b1 > 0.5 ? 1e12 : 1}
+RT2H T2 STORE {b2 > 0.5 ? 1 : 1e12}
+RT2L T2 0 {b2 > 0.5 ? 1e12 : 1}
+RT3H T3 STORE {b3 > 0.5 ? 1 : 1e12}
+RT3L T3 0 {b3 > 0.5 ? 1e12 : 1}

@@ -1,0 +1,39 @@
+* Pump stage
+.subckt pump_stage RF IN OUT VSS
+
+* Diodes. The second well sits one stage step below its cathode, on IN.
+* Its forward bias lifts the typ output from 1.03 V to the 1.4 V clamp.
+XD1 IN P P qdiode
+XD2 P OUT IN qdiode
+
+* Coupling, 6 x 7.5 pF = 45 pF, at least 20 x the 2.0 pF on P
+* MIM.g limits one plate to 5625 um2.
+XCC1 P RF cap_cmim w=70u l=71u
+XCC2 P RF cap_cmim w=70u l=71u
+XCC3 P RF cap_cmim w=70u l=71u
+XCC4 P RF cap_cmim w=70u l=71u
+XCC5 P RF cap_cmim w=70u l=71u
+XCC6 P RF cap_cmim w=70u l=71u
+
+* Hold, 45 pF: keeps OUT's RF swing through the diodes near 4 %
+XCH1 OUT VSS cap_cmim w=70u l=71u
+XCH2 OUT VSS cap_cmim w=70u l=71u
+XCH3 OUT VSS cap_cmim w=70u l=71u
+XCH4 OUT VSS cap_cmim w=70u l=71u
+XCH5 OUT VSS cap_cmim w=70u l=71u
+XCH6 OUT VSS cap_cmim w=70u l=71u
+
+* Wells to substrate, each 30 x 36 um: 1073 um2 at 0.1 fF/um2 and
+* 132 um at 0.5 fF/um. The kit's deep n-well model (ddnwpsub) gives
+* 0.07 fF/um2 and 0.47 fF/um at zero bias, rounded up for a plain well.
+XCW1 P VSS cparasitic c=173f
+XCW2 IN VSS cparasitic c=173f
+
+* Wiring, plate straps and via stacks to the diodes
+XCW3 P VSS cparasitic c=60f
+XCW4 OUT VSS cparasitic c=60f
+
+* Coupling bottom plates (Metal5) to substrate, 6 x 4970 um2 at 8 aF/um2
+XCW5 RF VSS cparasitic c=240f
+
+.ends pump_stage

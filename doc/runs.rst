@@ -1,0 +1,128 @@
+Recorded runs
+=============
+
+These runs are made outside CI and recorded here, misses included. Every
+figure is from the schematic. Each run names its command, its corner and the
+date it was made (UTC). The make targets are in the ``Makefile``.
+
+Rectifier at three corners
+--------------------------
+
+``signoff sim signoff/skov_harvest.toml rect --corner CORNER`` (the target
+``make run-rect``), 2026-12-24 between 20:40 and 21:29.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vout
+     - current delivered
+     - available source power
+     - CPU time
+   * - typ
+     - 1.397 V
+     - 1.62 uA
+     - -7.37 dBm
+     - 36 s
+   * - slow_cold
+     - 0.368 V (not converged, see below)
+     - 1.00 uA
+     - -6.20 dBm
+     - 161 s
+   * - fast_hot
+     - 1.417 V
+     - 36.3 uA
+     - -5.07 dBm
+     - 67 s
+
+The output at typ and fast_hot is held by the 1.4 V bench shunt, which takes
+the current above 1 uA. The rect_low bench (250 mV peak) gave 0.493 V at typ
+(204 s), 1.392 V at fast_hot (230 s) and no figure at slow_cold, where the pump
+cannot deliver 1 uA even into 0 V (170 s).
+
+Step check. At typ, 80 points a cycle moved vout by 0.2 mV against 40 points
+(1.39661 V against 1.39681 V), so the bench's step of 40 points a cycle holds
+there. At slow_cold it does not: single runs started at 0.30 V with about
+348 mV peak drifted by +0.65, -3.8 and -5.3 mV/us at 40, 80 and 160 points a
+cycle, and at 160 points the output still fell when started at 0.24 V. These
+step runs were scratch decks outside the repository. The slow_cold output is
+therefore below 0.24 V, a miss of the 1.2 V limit by far, and the printed
+0.368 V is not a valid figure (``signoff/pending``, rows rect_out and
+rect_step_check).
+
+Whole circuit at typ, CPU time
+------------------------------
+
+``make run-top-cpu``, 2026-12-25: TOPCPU
+
+Release level against trim code
+-------------------------------
+
+``make run-trim-codes``: the ``thr`` bench at typ and 35 C with each code
+forced, 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - release (mV)
+     - 793.7
+     - 816.9
+     - 840.3
+     - 863.5
+     - 887.1
+     - 910.2
+     - 933.5
+     - 956.5
+   * - code
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - release (mV)
+     - 980.7
+     - 1003.7
+     - 1027.0
+     - 1049.9
+     - 1073.6
+     - 1096.5
+     - 1119.8
+     - 1142.6
+
+The steps run from 22.9 to 24.2 mV (mean 23.3 mV). The largest, 24.2 mV at
+the carry from code 7 to 8, is 0.2 mV over the 24 mV that the release budget
+allows. The span is 349 mV, 187 mV below and 162 mV above code 8, against the
+planned +-180 mV. Hysteresis stays between 161 and 166 mV at every code. Both
+budget misses stand in ``signoff/pending`` (trim_step_span). The release
+level at 35 C is linear in the code, as DR4 requires.
+
+The code that puts release lowest
+---------------------------------
+
+``make run-lowest-release``, 2026-12-25 at 00:36, with code 0 forced.
+
+* ``on`` at slow_cold: the comparator released 272 us into the 1 mV/us ramp
+  and STORE minus VLOAD 10 us later was 2.2 mV (limit 50 mV). The header
+  sizing of DR1 holds at the lowest release level.
+* ``ramp`` at slow_cold: VLOAD stayed below 0.05 mV while STORE ramped from 0
+  to 0.85 V in 100 us, and READY rose at STORE = 0.53 V. The READY hold of
+  DR5 keeps the load off. The reference settled (within 5 mV of its final
+  VREF, READY high) at STORE = 0.832 V, which misses the 0.80 V limit of
+  ref_startup, as the trimmed run does (0.811 V).
+* ``ramp`` at fast_hot: code 0 puts the release level near 0.75 V, inside the
+  ramp, so the load connected at STORE = 0.75 V and VLOAD reached 0.847 V.
+  This is the case that DR2 found with a fixed code, and the reason that every
+  bench trims first: with the trimmed code the same ramp leaves VLOAD at
+  0.06 mV (row load_off). READY rose at STORE = 0.30 V.

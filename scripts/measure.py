@@ -1,0 +1,167 @@
+"""Waveform measurements of the wake-path and whole-circuit benches."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The waveform file is missing or garbled."""
+
+
+class NoEvent(Exception):
+    """The circuit never did what the figure measures, so the figure is not printed."""
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names) or any(_is_number(name) for name in names):
+        raise MeasureError(f"{path} has no header of distinct vector names")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}, line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no vector {name}; there are {', '.join(table)}")
+    return table[name]
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level (a number or an array) upwards, or downwards."""
+    difference = np.asarray(signal, float) - level
+    sign = -1.0 if not rising else 1.0
+    before, after = sign * difference[:-1], sign * difference[1:]
+    found = np.nonzero((before < 0) & (after >= 0))[0]
+    share = before[found] / (before[found] - after[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise NoEvent(f"{when * 1e6:.3f} us lies outside the run, {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us")
+    return float(np.interp(when, time, signal))
+
+
+def first_release(time, out, hystb):
+    """The first time the comparator's OUT rises through its inverse HYSTB."""
+    found = crossings(time, out - hystb, 0.0)
+    if not len(found):
+        raise NoEvent("the comparator never released")
+    return float(found[0])
+
+
+def switch_on_events(time, vload, store, on=0.5, off=0.2):
+    """How often the load rail rises above on x STORE, re-armed only once it has fallen below off x STORE."""
+    count, armed = 0, True
+    for load, supply in zip(vload, store):
+        if armed and load > on * supply:
+            count, armed = count + 1, False
+        elif not armed and load < off * supply:
+            armed = True
+    return count
+
+
+def settle_level(time, store, vref, ready, tolerance=0.005):
+    """STORE at the moment after which VREF stays within tolerance of its final value and READY stays high."""
+    unsettled = (np.abs(vref - vref[-1]) > tolerance) | (ready < 0.5 * store)
+    if unsettled[-1]:
+        raise NoEvent("READY is low at the end of the run")
+    late = np.nonzero(unsettled)[0]
+    if not len(late):
+        return float(store[0])
+    return float(store[late[-1] + 1])
+
+
+def gap_after(time, store, vload, when, delay=10e-6):
+    return value_at(time, store, when + delay) - value_at(time, vload, when + delay)
+
+
+def low_at_start(table, names, fraction=0.1):
+    """Fail unless each named node starts below fraction x STORE."""
+    store = column(table, "v(store)")[0]
+    high = [name for name in names if column(table, name)[0] > fraction * max(store, 1e-3)]
+    if high:
+        raise MeasureError(f"{', '.join(high)} not low at t = 0 (STORE {store:.4f} V)")
+
+
+# figures of each bench
+
+def ramp(table):
+    time, store = column(table, "time"), column(table, "v(store)")
+    vref, ready, vload = column(table, "v(xdut.vref)"), column(table, "v(xdut.ready)"), column(table, "v(vload)")
+    yield "vload_max", float(np.max(vload))
+    yield "v_ref_ok", settle_level(time, store, vref, ready)
+
+
+def on(table):
+    time, store, vload = column(table, "time"), column(table, "v(store)"), column(table, "v(vload)")
+    released = first_release(time, column(table, "v(xdut.out)"), column(table, "v(xdut.hystb)"))
+    yield "t_release_us", released * 1e6
+    yield "v_drop", gap_after(time, store, vload, released)
+
+
+def top(table):
+    low_at_start(table, ["v(xdut.out)", "v(vload)"])
+    time, store, vload = column(table, "time"), column(table, "v(store)"), column(table, "v(vload)")
+    yield "releases", switch_on_events(time, vload, store)
+    released = first_release(time, column(table, "v(xdut.out)"), column(table, "v(xdut.hystb)"))
+    yield "t_release_us", released * 1e6
+    yield "v_gap", gap_after(time, store, vload, released)
+
+
+BENCHES = {"ramp": ramp, "on": on, "top": top}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    name = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"measuring {name} from {folder / (name + '.dat')}")
+    try:
+        for key, value in BENCHES[name](read_table(folder / f"{name}.dat")):
+            if not math.isfinite(value):
+                raise MeasureError(f"{key} is not finite")
+            print(f"{key} = {value:.6g}")
+    except MeasureError as error:
+        print(f"measure.py {name} failed: {error}", file=sys.stderr)
+        return 1
+    except NoEvent as error:
+        print(f"measure.py {name}: the remaining figures are not printed, because {error}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
