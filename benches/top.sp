@@ -11,15 +11,7 @@ setplot const
 let start_level = 0
 let trial = code_trim
 .include ctl/setcode.ctl
-alterparam s0 = 0.6
-alterparam t1 = 700u
-alterparam s1 = 1.3
-alterparam t2 = 701u
-alterparam s2 = 1.3
-alterparam rsrc = 1k
-alterparam ic_store = 0.6
-alterparam iload = 1u
-alterparam rf_amp = 0
+.include ctl/rise.ctl
 reset
 tran 0.2u 700u 0 0.2u
 meas tran v_rise find v(store) when v(xdut.out)=v(xdut.hystb) rise=1

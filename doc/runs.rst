@@ -53,7 +53,12 @@ rect_step_check).
 Whole circuit at typ, CPU time
 ------------------------------
 
-``make run-top-cpu``, 2026-12-25: TOPCPU
+``make run-top-cpu``, started 2026-12-25 at 00:36: 1396 s of CPU for the
+whole ``top`` bench at typ (trim search, release level, RF calibration in
+three short passes and the 15 us run), against the 900 s budget of the plan.
+The run gave one switch-on event, release 2.0 us after the start and STORE
+minus VLOAD of 0.86 mV 10 us later, with 348.1 mV RF peak at the start and
+347.4 mV at the end. The rect bench at typ took 36 s of CPU (above).
 
 Release level against trim code
 -------------------------------

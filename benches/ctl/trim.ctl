@@ -34,15 +34,7 @@ while phase < 6
   if trial >= 0
     if tried[trial] = 0
       .include setcode.ctl
-      alterparam s0 = 0.6
-      alterparam t1 = 700u
-      alterparam s1 = 1.3
-      alterparam t2 = 701u
-      alterparam s2 = 1.3
-      alterparam rsrc = 1k
-      alterparam ic_store = 0.6
-      alterparam iload = 1u
-alterparam rf_amp = 0
+      .include rise.ctl
       reset
       option temp=35
       tran 0.2u 700u 0 0.2u
@@ -69,5 +61,8 @@ if force_code < 0
     end
   end
 end
-let trim_release = vr_at[code_trim]
-print code_trim trim_release
+print code_trim
+if force_code < 0
+  let trim_release = vr_at[code_trim]
+  print trim_release
+end

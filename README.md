@@ -61,6 +61,20 @@ the pump's input is 0.043 - j16.7 ohm at typ and the inductor's Q is 30 (match
 values from `scripts/match.py`). The sensitivity is therefore about -7.4 dBm
 at typ on the schematic.
 
+![STORE, VLOAD and OUT through release](doc/top_typ.png)
+
+The whole macro from RF at typ (schematic, `make run-top-cpu`, 2026-12-25):
+STORE starts 5 mV below its release level, the comparator releases after
+2.0 us, charge sharing into the 100 pF load drops STORE by 82 mV, and
+VLOAD follows STORE within 1 mV while the pump recharges both.
+
+![Release level against trim code](doc/trim_codes.png)
+
+Release level at 35 C against trim code at typ (schematic, `make
+run-trim-codes`, 2026-12-25). Both plots are drawn by `scripts/plots.py`
+(`make plots`), and `doc/datasheet_table.md` is written by
+`scripts/datasheet.py` (`make datasheet`) from the whole sign-off run.
+
 ## Running it
 
 The macro is simulated with ngspice 45 and the IHP SG13G2 PDK under
