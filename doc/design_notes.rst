@@ -183,3 +183,16 @@ Floating gates in the top bench's start state
    comparator's stages free, so the operating point took the "above" decision
    and the comparator released within a nanosecond. The start state now also
    sets both comparator stages to "below threshold".
+
+Loop gain taken at the wrong operating point
+   In the first whole run the refloop bench at slow_cold found its operating
+   point only through ngspice's transient fallback, with VREF at 0.618 V, not
+   the running state's 0.493 V. Without a check the loop gain would have been
+   judged there. The mirror gate's nodeset now starts 0.40 V below STORE,
+   which reaches the running state at every corner, and the bench stops with
+   an error when VREF lies outside 0.35 to 0.55 V.
+
+Sweeps that ran every mismatch sample
+   A first ``signoff sim`` sweep of the 16 trim codes also ran the 50 mismatch
+   samples of the mismatch rows at each code. The sweep targets now pass
+   ``--samples 0``.
