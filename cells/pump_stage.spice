@@ -1,10 +1,9 @@
 * Pump stage
-.subckt pump_stage RF IN OUT VSS
+.subckt pump_stage RF IN OUT VSS WB
 
-* Diodes. The second well sits one stage step below its cathode, on IN.
-* Its forward bias lifts the typ output from 1.03 V to the 1.4 V clamp.
+* Diodes. The second well sits on WB, the output of the stage two below.
 XD1 IN P P qdiode
-XD2 P OUT IN qdiode
+XD2 P OUT WB qdiode
 
 * Coupling, 6 x 7.5 pF = 45 pF, at least 20 x the 2.0 pF on P
 * MIM.g limits one plate to 5625 um2.
@@ -27,7 +26,7 @@ XCH6 OUT VSS cap_cmim w=70u l=71u
 * 132 um at 0.5 fF/um. The kit's deep n-well model (ddnwpsub) gives
 * 0.07 fF/um2 and 0.47 fF/um at zero bias, rounded up for a plain well.
 XCW1 P VSS cparasitic c=173f
-XCW2 IN VSS cparasitic c=173f
+XCW2 WB VSS cparasitic c=173f
 
 * Wiring, plate straps and via stacks to the diodes
 XCW3 P VSS cparasitic c=60f
