@@ -9,6 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ", "slow_cold", "fast_hot")
 
+# signoff's netlist column. In this project a cell's configured netlist is
+# always its extracted layout, so "configured" reads as extracted.
+VIEWS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+MODEL_BENCH = "model"
+
 
 class DatasheetError(Exception):
     pass
@@ -24,7 +29,7 @@ def read_rows(path):
 
 
 def read_values(path):
-    """{row: [(where, value)]} from signoff's values.csv."""
+    """{row: [(where, value, netlist)]} from signoff's values.csv."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} does not exist; run signoff first")
@@ -40,8 +45,17 @@ def read_values(path):
                 raise DatasheetError(f"{path}: {line['row']} has the value {line['value']!r}") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}: {line['row']} is not finite")
-            found.setdefault(line["row"], []).append((line["where"], value))
+            if line["netlist"] not in VIEWS:
+                raise DatasheetError(f"{path}: {line['row']} has the netlist {line['netlist']!r}")
+            found.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
     return found
+
+
+def view(row, netlist):
+    """Schematic, extracted or model, for one figure of a row."""
+    if row.get("figure", "").split(".")[0] == MODEL_BENCH:
+        return f"model against {VIEWS[netlist]}"
+    return VIEWS[netlist]
 
 
 def margin(row, value):
@@ -50,8 +64,8 @@ def margin(row, value):
     return min(bounds) if bounds else 0.0
 
 
-def worst(row, pairs):
-    return min(pairs, key=lambda pair: margin(row, pair[1]))
+def worst(row, figures):
+    return min(figures, key=lambda figure: margin(row, figure[1]))
 
 
 def limit_text(row):
@@ -59,35 +73,65 @@ def limit_text(row):
     return ", ".join(parts) or "printed only"
 
 
-def corner_text(pairs, corner):
-    chosen = [(where, value) for where, value in pairs if where.split()[0] == corner]
-    values = [value for _, value in chosen]
+def views_of(row, figures):
+    return sorted({view(row, netlist) for _, _, netlist in figures})
+
+
+def corner_text(row, figures, corner, mixed=False):
+    chosen = [figure for figure in figures if figure[0].split()[0] == corner]
+    values = [value for _, value, _ in chosen]
     if not values:
         return ""
     if len(values) == 1:
-        return f"{values[0]:.4g}"
-    kind = "samples" if any("sample" in where for where, _ in chosen) else "values"
-    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} {kind})"
+        text = f"{values[0]:.4g}"
+    else:
+        kind = "samples" if any("sample" in where for where, _, _ in chosen) else "values"
+        text = f"{min(values):.4g} to {max(values):.4g} ({len(values)} {kind})"
+    if mixed:
+        text += " (" + ", ".join(views_of(row, chosen)) + ")"
+    return text
 
 
 def table(rows, values):
-    lines = ["| Row | Limit | Unit | typ | slow_cold | fast_hot | Worst | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Unit | View | typ | slow_cold | fast_hot | Worst | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        pairs = values.get(row["name"], [])
-        cells = [corner_text(pairs, corner) for corner in CORNERS]
-        if pairs:
-            where, value = worst(row, pairs)
-            met = all(margin(row, number) >= 0 for _, number in pairs)
+        figures = values.get(row["name"], [])
+        views = views_of(row, figures)
+        mixed = len(views) > 1
+        cells = [corner_text(row, figures, corner, mixed) for corner in CORNERS]
+        if figures:
+            where, value, netlist = worst(row, figures)
+            met = all(margin(row, number) >= 0 for _, number, _ in figures)
             status = "printed" if row.get("stretch") else "met" if met else "missed"
-            worst_text = f"{value:.4g} at {where}"
+            worst_text = f"{value:.4g} at {where}" + (f" ({view(row, netlist)})" if mixed else "")
         else:
             status, worst_text = "not measured", ""
-        if row.get("stretch") and pairs:
+        if row.get("stretch") and figures:
             status += " (stretch)"
-        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {worst_text} | {status} |")
+        view_text = "mixed" if mixed else "".join(views)
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {view_text} | "
+                     + " | ".join(cells) + f" | {worst_text} | {status} |")
     return "\n".join(lines) + "\n"
+
+
+def phrase(name):
+    text = name.replace("extracted", "the extracted layout").replace("schematic", "the schematic")
+    return text if text.startswith("the ") else "the " + text
+
+
+def provenance(rows, values):
+    """One sentence that counts the rows of each view."""
+    counts = {}
+    for row in rows:
+        for name in views_of(row, values.get(row["name"], [])):
+            counts[name] = counts.get(name, 0) + 1
+    if not counts:
+        return "No row has a figure yet."
+    parts = [f"{phrase(name)} ({count} {'row' if count == 1 else 'rows'})" for name, count in sorted(counts.items())]
+    if len(parts) > 1:
+        parts[-1] = "and " + parts[-1]
+    return "Figures are from " + (", " if len(parts) > 2 else " ").join(parts) + "."
 
 
 def main(argv):
@@ -97,13 +141,14 @@ def main(argv):
     print(f"datasheet: reading {argv[1]}")
     try:
         rows = read_rows(ROOT / "signoff" / "skov_harvest.limits.toml")
-        text = table(rows, read_values(argv[1]))
+        values = read_values(argv[1])
+        text = table(rows, values)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     output = ROOT / "doc" / "datasheet_table.md"
     output.write_text("<!-- Generated by scripts/datasheet.py from " + argv[2] + "; do not edit. -->\n\n"
-                      "All figures are from the schematic (no layout is extracted yet).\n\n" + text)
+                      + provenance(rows, values) + "\n\n" + text)
     print(f"datasheet: wrote {output}")
     return 0
 
