@@ -24,6 +24,7 @@ START_V = 1.39
 POINTS_PER_CYCLE = 40
 SETTLE_CYCLES = 1800
 FOURIER_CYCLES = 200
+DRIFT_LIMIT = 1.0
 
 
 def report(message):
@@ -99,7 +100,7 @@ def shunt_at_source(load, frequency, source=SOURCE_OHM, q=INDUCTOR_Q):
     discriminant = b * b - 4 * a * c
     if discriminant < 0:
         return None
-    best = None
+    options = []
     for x_inductor in ((-b + math.sqrt(discriminant)) / (2 * a), (-b - math.sqrt(discriminant)) / (2 * a)):
         r2 = resistance + x_inductor / q
         x2 = reactance + x_inductor
@@ -111,9 +112,8 @@ def shunt_at_source(load, frequency, source=SOURCE_OHM, q=INDUCTOR_Q):
                   "c": susceptance / (2 * math.pi * frequency),
                   "r": x_inductor / q}
         option["efficiency"] = delivered_fraction(option, load, frequency, source)
-        if best is None or option["efficiency"] > best["efficiency"]:
-            best = option
-    return best
+        options.append(option)
+    return smaller_inductor(options)
 
 
 def shunt_at_load(load, frequency, source=SOURCE_OHM, q=INDUCTOR_Q):
@@ -127,7 +127,7 @@ def shunt_at_load(load, frequency, source=SOURCE_OHM, q=INDUCTOR_Q):
     discriminant = b * b - 4 * a * c
     if discriminant < 0:
         return None
-    best = None
+    options = []
     for total in ((-b + math.sqrt(discriminant)) / (2 * a), (-b - math.sqrt(discriminant)) / (2 * a)):
         if total <= 0 or total < susceptance:
             continue
@@ -137,9 +137,17 @@ def shunt_at_load(load, frequency, source=SOURCE_OHM, q=INDUCTOR_Q):
                   "c": (total - susceptance) / (2 * math.pi * frequency),
                   "r": x_inductor / q}
         option["efficiency"] = delivered_fraction(option, load, frequency, source)
-        if best is None or option["efficiency"] > best["efficiency"]:
-            best = option
-    return best
+        options.append(option)
+    return smaller_inductor(options)
+
+
+def smaller_inductor(options):
+    """Of the roots that fit, the one with the smaller inductor; None if none fits.
+
+    Both roots match exactly, so the inductor's series resistance is the only
+    loss, and the smaller inductor delivers more power.
+    """
+    return min(options, key=lambda option: option["l"], default=None)
 
 
 def delivered_fraction(network, load, frequency, source=SOURCE_OHM):
@@ -284,6 +292,22 @@ def parse_figures(log, names):
     return figures
 
 
+# Settling
+
+def drift_rate(figures):
+    """Change of the mean output between two windows, in mV/us."""
+    window = FOURIER_CYCLES / FREQUENCY
+    return (figures["vout"] - figures["vout_early"]) / window * 1e-3
+
+
+def check_drift(figures, limit=DRIFT_LIMIT):
+    drift = drift_rate(figures)
+    if not (abs(drift) <= limit):
+        raise ValueError(f"the pump's output drifts by {drift:+.3f} mV/us, more than {limit:g} mV/us, "
+                         "so it has not settled and its input impedance is not valid")
+    return drift
+
+
 # Output
 
 def write_include(path, impedance, network, figures):
@@ -313,13 +337,17 @@ def main(argv=None):
     parser.add_argument("--output", type=pathlib.Path, default=OUTPUT)
     arguments = parser.parse_args(argv)
 
-    impedance, figures = simulate_core()
-    drift = (figures["vout"] - figures["vout_early"]) / (FOURIER_CYCLES / FREQUENCY) * 1e-3
-    report(f"core output {figures['vout']:.4f} V, {figures['iout'] * 1e6:.3f} uA, "
-           f"drift {drift:.3f} mV/us")
-    report(f"pump input impedance {impedance.real:.4g} {impedance.imag:+.4g}j ohm")
+    try:
+        impedance, figures = simulate_core()
+        report(f"core output {figures['vout']:.4f} V, {figures['iout'] * 1e6:.3f} uA, "
+               f"drift {drift_rate(figures):.3f} mV/us")
+        check_drift(figures)
+        report(f"pump input impedance {impedance.real:.4g} {impedance.imag:+.4g}j ohm")
+        network = design(impedance)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"match: {error}", file=sys.stderr)
+        return 1
 
-    network = design(impedance)
     report(f"{network['orientation']}: L {network['l'] * 1e9:.4g} nH "
            f"(series {network['r']:.4g} ohm), C {network['c'] * 1e12:.4g} pF")
     report(f"match loss {network['loss_db']:.2f} dB, source peak {network['source_peak'] * 1e3:.1f} mV "

@@ -114,6 +114,48 @@ def test_source_peak_gives_target_at_load():
     assert delivered / available == pytest.approx(network["efficiency"], rel=1e-6)
 
 
+def test_match_of_200_ohm_with_loss():
+    print("Q = 30 match of 200 ohm")
+    # G = 5 mS needs a total shunt susceptance of exactly 9 mS at Q = 30
+    network = match.design(200 + 0j, q=30)
+    assert network["orientation"] == "shunt C at the load"
+    assert OMEGA * network["c"] == pytest.approx(0.009, rel=1e-9)
+    assert OMEGA * network["l"] == pytest.approx(0.009 / 1.06e-4, rel=1e-9)
+    assert network["r"] == pytest.approx(0.009 / 1.06e-4 / 30, rel=1e-9)
+    assert network["efficiency"] == pytest.approx(50 / 53, rel=1e-9)
+    assert network["loss_db"] == pytest.approx(10 * math.log10(53 / 50), rel=1e-9)
+    assert match.shunt_at_source(200 + 0j, F, q=30) is None
+
+
+def test_both_roots_of_the_series_branch_fit():
+    print("load 0.002 + 0.4j ohm, where both inductor roots match")
+    load = 0.002 + 0.4j
+    x = np.polynomial.Polynomial([0, 1])
+    branch_r = load.real + x / 30
+    branch_x = load.imag + x
+    roots = sorted((branch_r ** 2 + branch_x ** 2 - 50 * branch_r).roots().real)
+    assert roots[0] > 0 and roots[0] + load.imag > 0
+    for root in roots:
+        susceptance = (load.imag + root) / ((load.real + root / 30) ** 2 + (load.imag + root) ** 2)
+        candidate = {"orientation": "shunt C at the source", "l": root / OMEGA, "c": susceptance / OMEGA,
+                     "r": root / 30}
+        seen = network_input(candidate, load)
+        assert seen.real == pytest.approx(50, rel=1e-6) and seen.imag == pytest.approx(0, abs=1e-5)
+    network = match.shunt_at_source(load, F, q=30)
+    assert OMEGA * network["l"] == pytest.approx(roots[0], rel=1e-9)
+    assert network["efficiency"] == pytest.approx(load.real / (load.real + roots[0] / 30), rel=1e-6)
+    assert network["efficiency"] > 2 * load.real / (load.real + roots[1] / 30)
+
+
+def test_smaller_inductor_in_both_orders():
+    print("smaller of two inductor roots, given in both orders")
+    small = {"orientation": "shunt C at the source", "l": 1e-11}
+    large = {"orientation": "shunt C at the source", "l": 3e-11}
+    assert match.smaller_inductor([small, large]) is small
+    assert match.smaller_inductor([large, small]) is small
+    assert match.smaller_inductor([]) is None
+
+
 # Choice between orientations
 
 def test_best_network_in_both_orders():
@@ -130,6 +172,57 @@ def test_no_network_fails():
     print("no valid network")
     with pytest.raises(ValueError):
         match.best_network([None, None])
+
+
+# Output drift in the impedance run
+
+WINDOW = 200 / F
+
+
+@pytest.mark.parametrize("step, expected", [(0.5e-3, 0.5 / (WINDOW * 1e6)), (-0.5e-3, -0.5 / (WINDOW * 1e6))])
+def test_drift_rate_has_its_size_and_sign(step, expected):
+    print(f"drift from a {step * 1e3:+.1f} mV step over one window")
+    figures = {"vout_early": 1.2, "vout": 1.2 + step}
+    assert match.drift_rate(figures) == pytest.approx(expected, rel=1e-9)
+    assert abs(expected) == pytest.approx(2.2875, rel=1e-4)
+
+
+@pytest.mark.parametrize("rate", [1.1, -1.1, 5.0, math.nan])
+def test_drift_above_the_limit_fails(rate):
+    print(f"drift of {rate} mV/us")
+    figures = {"vout_early": 1.2, "vout": 1.2 + rate * WINDOW * 1e3}
+    with pytest.raises(ValueError, match="drifts"):
+        match.check_drift(figures)
+
+
+@pytest.mark.parametrize("rate", [0.9, -0.9, 0.0])
+def test_drift_within_the_limit_passes(rate):
+    print(f"drift of {rate} mV/us")
+    figures = {"vout_early": 1.2, "vout": 1.2 + rate * WINDOW * 1e3}
+    assert match.check_drift(figures) == pytest.approx(rate, abs=1e-9)
+
+
+def fake_core(rate):
+    figures = {"vout_early": 1.39, "vout": 1.39 + rate * WINDOW * 1e3, "iout": 1e-6}
+    return lambda: (0.05 - 16.7j, figures)
+
+
+def test_script_stops_on_a_drifting_pump(monkeypatch, tmp_path, capsys):
+    print("script run with the pump output drifting by 2 mV/us")
+    monkeypatch.setattr(match, "simulate_core", fake_core(2.0))
+    output = tmp_path / "match.inc"
+    assert match.main(["--output", str(output)]) == 1
+    assert not output.exists()
+    assert "drifts by +2.000 mV/us" in capsys.readouterr().err
+
+
+def test_script_writes_the_match_of_a_settled_pump(monkeypatch, tmp_path):
+    print("script run with the pump output settled")
+    monkeypatch.setattr(match, "simulate_core", fake_core(0.2))
+    output = tmp_path / "match.inc"
+    assert match.main(["--output", str(output)]) == 0
+    network = match.design(0.05 - 16.7j)
+    assert f".param match_l={network['l']:.5g} " in output.read_text()
 
 
 # Missing and garbled input
