@@ -4,14 +4,14 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/skov_harvest.toml
 
-.PHONY: setup typ test match
+.PHONY: setup typ test match rule-margins
 
 # Python environment for the scripts and tests
 setup: build/venv/.ready
 
-build/venv/.ready:
+build/venv/.ready: Makefile
 	/usr/bin/python3 -m venv build/venv
-	build/venv/bin/pip install --quiet numpy==2.4.6 pytest==9.2.0
+	build/venv/bin/pip install --quiet numpy==2.4.6 pytest==9.2.0 klayout==0.30.12
 	touch $@
 
 # whole macro at the typical corner
@@ -26,6 +26,10 @@ test: setup
 # L-match values from the pump's input impedance at typ
 match: setup
 	$(PYTHON) scripts/match.py
+
+# LU.b tie distance and wide-line spaces of the drawn core, against the kit's values
+rule-margins: setup
+	$(PYTHON) scripts/rule_margins.py build/gds/rect_core.gds --cell rect_core
 
 # Runs recorded in doc/runs.rst, outside CI. Each leaves its figures in
 # build/signoff/skov_harvest.sim.BENCH/spec/values.csv.

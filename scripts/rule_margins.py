@@ -178,6 +178,7 @@ def closest_beside(metal, wide_source, rule, dbu):
                               None, run + 1, None)
     best = None
     for pair in pairs.each():
+        # Count only the stretch where the wide part itself faces the neighbour.
         beside = max((db.Edges([edge]) & wide_edges).length() for edge in (pair.first, pair.second))
         if beside > run and (best is None or pair.distance() < best.distance()):
             best = pair

@@ -15,7 +15,7 @@ SCRIPT = ROOT / "scripts" / "rule_margins.py"
 
 # Kit layer numbers, written out here rather than read through the script
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
+METAL1, METAL2, TOPMETAL2, INDUCTOR = (8, 0), (10, 0), (134, 0), (27, 0)
 
 
 def draw(folder, shapes, name="core"):
@@ -197,6 +197,12 @@ def test_topmetal2_wide_line(tmp_path, length, expected):
     print(f"6 um TopMetal2 line, neighbour 4 um away over {length} um")
     path = draw(tmp_path, {TOPMETAL2: [(0, 0, 6, length), (10, 0, 12, length)]})
     assert figures(path).get("TM2.bR_margin_um") == (pytest.approx(expected, abs=1e-6) if expected else None)
+
+
+def test_inductor_on_topmetal2_is_left_out(tmp_path):
+    print("6 um TopMetal2 line under the inductor marker, neighbour 4 um away over 60 um")
+    path = draw(tmp_path, {TOPMETAL2: [(0, 0, 6, 60), (10, 0, 12, 60)], INDUCTOR: [(-1, -1, 7, 61)]})
+    assert "TM2.bR_margin_um" not in figures(path)
 
 
 # Command line
