@@ -1,10 +1,12 @@
 # SKOV-HARVEST
 
 PYTHON := build/venv/bin/python
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/skov_harvest.toml
 
-.PHONY: setup typ test match
+.PHONY: setup typ test match gds layout layout-png
 
 # Python environment for the scripts and tests
 setup: build/venv/.ready
@@ -18,8 +20,23 @@ build/venv/.ready:
 typ: setup
 	$(SIM) top --corner typ
 
+# rectifier core GDS, drawn from its script every time
+gds:
+	$(KLAYOUT) -rd output=build/gds/rect_core.gds -r layout/rect_core.py
+
+# the GDS and its extraction, with each diode's fingers merged for simulation.
+# signoff extract writes nothing for a layout that fails LVS.
+layout: setup gds
+	rm -f build/extracted/rect_core.spice build/extracted/rect_core.merged.spice
+	signoff extract -D merged= signoff/rect_core.toml rect_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/rect_core.spice build/extracted/rect_core.merged.spice
+
+# picture of the core for the documentation
+layout-png: gds
+	$(KLAYOUT) -rd gds=build/gds/rect_core.gds -rd png=doc/rect_core_layout.png -r layout/plot_layout.py
+
 # unit tests, then the whole sign-off of every configuration
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 

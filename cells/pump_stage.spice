@@ -22,17 +22,4 @@ XCH4 OUT VSS cap_cmim w=70u l=71u
 XCH5 OUT VSS cap_cmim w=70u l=71u
 XCH6 OUT VSS cap_cmim w=70u l=71u
 
-* Wells to substrate, each 30 x 36 um: 1073 um2 at 0.1 fF/um2 and
-* 132 um at 0.5 fF/um. The kit's deep n-well model (ddnwpsub) gives
-* 0.07 fF/um2 and 0.47 fF/um at zero bias, rounded up for a plain well.
-XCW1 P VSS cparasitic c=173f
-XCW2 WB VSS cparasitic c=173f
-
-* Wiring, plate straps and via stacks to the diodes
-XCW3 P VSS cparasitic c=60f
-XCW4 OUT VSS cparasitic c=60f
-
-* Coupling bottom plates (Metal5) to substrate, 6 x 4970 um2 at 8 aF/um2
-XCW5 RF VSS cparasitic c=240f
-
 .ends pump_stage
