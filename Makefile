@@ -41,7 +41,7 @@ test: setup layout
 	for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 # L-match values from the pump's input impedance at typ
-match: setup
+match: setup layout
 	$(PYTHON) scripts/match.py
 
 # LU.b tie distance and wide-line spaces of the drawn core, against the kit's values

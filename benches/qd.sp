@@ -1,53 +1,94 @@
 * Quasi-diode eta at the ten ladder positions
 
-* Tap k of the ten-diode ladder sits at k/10 of STORE, STORE at vdd. Odd
-* positions are each stage's first diode (well on its cathode), even
-* positions its second (well on the stage's IN, two taps below).
-.param tap={vdd/10} swing=0.1
+* Tap k of the ten-diode ladder sits at k/10 of STORE. Odd positions are each
+* stage's first diode (well on its cathode, P), even positions its second (well
+* on the output of the stage two below, four taps down, VSS for stages 1 and 2).
+* The ladder is set for STORE at 1.2 V and at 1.4 V whatever the corner's vdd,
+* because the pump holds its ladder there and not at the corner's level.
+.param swing=0.1
 
-* one position: the same diode forward and reverse around its cathode
+* Vertical PNP under each p+ region: the region's drawn area and perimeter as
+* the emitter, the well as the base, the substrate as the collector. The MOS
+* model has no such path, so the bench adds it. Half the well under each region.
+.param anode_area=285p anode_perimeter=1557u drain_area=294p drain_perimeter=1618.8u
+.param well_half_area=537p well_half_perimeter=66u
+
+* one diode with its anode, cathode and well currents sensed
+.subckt sensed A K W SUB
+Xdiode anode cathode well qdiode
+Vanode A anode 0
+Vcathode cathode K 0
+Vwell well W 0
+Xpnp_anode SUB well anode pnpMPA a={anode_area} p={anode_perimeter} ac={well_half_area} pc={well_half_perimeter}
+Xpnp_cathode SUB well cathode pnpMPA a={drain_area} p={drain_perimeter} ac={well_half_area} pc={well_half_perimeter}
+.ends sensed
+
+* one position: the diode forward, reversed and at rest around its cathode
 .subckt position K W
-Xforward af K W qdiode
 Vforward af K {swing}
-Xreverse ar K W qdiode
+Xforward af K W sub_forward sensed
+Vsub_forward sub_forward 0 0
 Vreverse ar K {-swing}
+Xreverse ar K W sub_reverse sensed
+Vsub_reverse sub_reverse 0 0
+Xrest K K W sub_rest sensed
+Vsub_rest sub_rest 0 0
 .ends position
 
-* ladder taps
-Vtap1 n1 0 {1*tap}
-Vtap2 n2 0 {2*tap}
-Vtap3 n3 0 {3*tap}
-Vtap4 n4 0 {4*tap}
-Vtap5 n5 0 {5*tap}
-Vtap6 n6 0 {6*tap}
-Vtap7 n7 0 {7*tap}
-Vtap8 n8 0 {8*tap}
-Vtap9 n9 0 {9*tap}
-Vtap10 n10 0 {10*tap}
-
-* positions
+* one ladder at a STORE level
+.subckt ladder level=1.2
+Vtap1 n1 0 {0.1 * level}
+Vtap2 n2 0 {0.2 * level}
+Vtap3 n3 0 {0.3 * level}
+Vtap4 n4 0 {0.4 * level}
+Vtap5 n5 0 {0.5 * level}
+Vtap6 n6 0 {0.6 * level}
+Vtap7 n7 0 {0.7 * level}
+Vtap8 n8 0 {0.8 * level}
+Vtap9 n9 0 {0.9 * level}
+Vtap10 n10 0 {level}
 Xp1 n1 n1 position
 Xp2 n2 0 position
 Xp3 n3 n3 position
-Xp4 n4 n2 position
+Xp4 n4 0 position
 Xp5 n5 n5 position
-Xp6 n6 n4 position
+Xp6 n6 n2 position
 Xp7 n7 n7 position
-Xp8 n8 n6 position
+Xp8 n8 n4 position
 Xp9 n9 n9 position
-Xp10 n10 n8 position
+Xp10 n10 n6 position
+.ends ladder
+
+Xl12 ladder level=1.2
+Xl14 ladder level=1.4
 
 .control
 op
 
-* print eta for every position
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let forward = -1e9 * i(v.xp{$k}.vforward)
-  let reverse = 1e9 * abs(i(v.xp{$k}.vreverse))
-  let eta = 100 * forward / (forward + reverse)
-  echo forward_na_$k = $&forward
-  echo reverse_na_$k = $&reverse
-  echo eta_pct = $&eta
+* print eta, well and substrate currents for every position
+foreach ladder l12 l14
+  foreach k 1 2 3 4 5 6 7 8 9 10
+    let anode_forward = i(v.x{$ladder}.xp{$k}.xforward.vanode)
+    let cathode_forward = i(v.x{$ladder}.xp{$k}.xforward.vcathode)
+    let anode_reverse = abs(i(v.x{$ladder}.xp{$k}.xreverse.vanode))
+    let cathode_reverse = abs(i(v.x{$ladder}.xp{$k}.xreverse.vcathode))
+    let eta_anode = 100 * anode_forward / (anode_forward + anode_reverse)
+    let eta_cathode = 100 * cathode_forward / (cathode_forward + cathode_reverse)
+    let eta = eta_anode
+    if eta_cathode lt eta_anode
+      let eta = eta_cathode
+    end
+    let forward_na = 1e9 * cathode_forward
+    let reverse_na = 1e9 * cathode_reverse
+    let well_na = 1e9 * i(v.x{$ladder}.xp{$k}.xrest.vwell)
+    let sub_na = 1e9 * i(v.x{$ladder}.xp{$k}.vsub_rest)
+    let sub_forward_na = 1e9 * i(v.x{$ladder}.xp{$k}.vsub_forward)
+    echo {$ladder} position {$k}: forward $&forward_na nA, reverse $&reverse_na nA, eta at anode $&eta_anode %, at cathode $&eta_cathode %
+    echo eta_pct = $&eta
+    echo i_well_na = $&well_na
+    echo i_sub_na = $&sub_na
+    echo i_sub_forward_na = $&sub_forward_na
+  end
 end
 .endc
 .end

@@ -3,20 +3,29 @@
 .include board.inc
 .include match.inc
 
-* Start STORE at this level and each ladder node at its share of it
-.param level={min(1.16*vdd,1.39)}
-.param amp={match_source_peak * peak_target / 0.35}
+* RF step: 160 points a cycle holds vout within 2 mV when halved at every
+* corner (doc/runs.rst). At 40 points gear's damping in the Q = 30 match and
+* in the diodes' conduction peaks made the slow_cold figure wrong by 0.3 V.
+.param points=160
+.csparam points={points}
+
+* Start STORE at start_level and each ladder node at its share of it
+.param level={start_level}
+.param rf_amp={match_source_peak * peak_target / 0.35}
 .param ic0={0.1 * level} ic1={0.2 * level} ic2={0.3 * level} ic3={0.4 * level}
 .param ic4={0.5 * level} ic5={0.6 * level} ic6={0.7 * level} ic7={0.8 * level}
 .param ic8={0.9 * level} ic9={level}
+.csparam amp_start={rf_amp}
+.csparam level_start={level}
 
 * Feed the core from 50 ohm through the match
-Vsource open 0 sin(0 {amp} 915meg)
+Vsource open 0 sin(0 {rf_amp} 915meg)
 Rsource open src 50
 Xmatch src rf 0 lmatch
 Xdut rf store 0 rect_core
 
-* Load the core with 1 uA and the bench shunt through an ammeter
+* Load the core with 1 uA and the bench shunt through an ammeter. The board's
+* 1 nF is left off, so that the ladder alone sets how fast STORE settles.
 Vsense store load 0
 Iload load 0 1u
 Xshunt load 0 bench_shunt
@@ -26,50 +35,90 @@ Xshunt load 0 bench_shunt
 + v(xdut.xs5.p)={ic8} v(store)={ic9}
 
 .control
-let target = (peak_low + peak_high) / 2
-set peak_low = "$&peak_low"
-set peak_high = "$&peak_high"
-set target = "$&target"
-set accepted = 0
-set pass = 0
-set lower = -1
-set upper = 99
-set previous_source = 0
-set previous_peak = 0
-set previous_end = 0
-set slope = 1
 save v(open) v(rf) v(store) v(xdut.xs1.p) v(xdut.n1) v(xdut.xs2.p) v(xdut.n2) v(xdut.xs3.p) v(xdut.n3) v(xdut.xs4.p) v(xdut.n4) v(xdut.xs5.p) i(vsense)
 
-* Run segments of 1830 cycles at 40 points a cycle. Averages span whole
-* cycles so that the ripple drops out.
-repeat 14
-  let pass = $pass + 1
-  set pass = "$&pass"
-  let segment = 1830 / 915e6
-  let step = segment / 73200
-  let t1 = segment - 400 / 915e6
-  let t2 = segment - 200 / 915e6
-  tran $&step $&segment 0 $&step
+* search state
+setplot const
+let rf_target = (rf_low + rf_high) / 2
+let rf_amp = amp_start
+let rf_amp_last = 0
+let rf_peak_last = 0
+let rf_slope = 1
+let tau_us = 10
+let late_last = -1
+let drift_last = 0
+let pass = 0
+let accepted = 0
+let source = 0
+let peak = 0
+let start = 0
+let middle = 0
+let early = 0
+let late = 0
+let current = 0
+let drift = 0
+let profile = vector(9) * 0
+let falling = 0
 
-  * Measure the source, the pump input peak and STORE at the end
-  meas tran source max v(open) from=$&t2 to=$&segment
-  meas tran rf_high max v(rf) from=$&t2 to=$&segment
-  meas tran rf_low min v(rf) from=$&t2 to=$&segment
-  let peak = rf_high
-  if -rf_low gt peak
-    let peak = -rf_low
+* Set the source from the start state
+let rf_step = 1 / 915e6 / points
+.include ctl/rfcal.ctl
+
+* Run passes of 1830 cycles. Each ends with three windows of 300 whole cycles,
+* so the ripple drops out of the averages and their differences show whether
+* STORE still rises and how fast.
+let segment = 1830 / 915e6
+let t_middle = segment - 900 / 915e6
+let t_early = segment - 600 / 915e6
+let t_late = segment - 300 / 915e6
+while pass lt 10
+  let pass = pass + 1
+  tran $&rf_step $&segment 0 $&rf_step
+
+  * Measure the source, the pump input peak, STORE and the ladder
+  meas tran source_now max v(open) from=$&t_late to=$&segment
+  meas tran pass_high max v(rf) from=$&t_late to=$&segment
+  meas tran pass_low min v(rf) from=$&t_late to=$&segment
+  meas tran middle_now avg v(store) from=$&t_middle to=$&t_early
+  meas tran early_now avg v(store) from=$&t_early to=$&t_late
+  meas tran late_now avg v(store) from=$&t_late to=$&segment
+  meas tran current_now avg i(vsense) from=$&t_late to=$&segment
+  let const.source = source_now
+  let const.peak = pass_high
+  if -pass_low gt pass_high
+    let const.peak = -pass_low
   end
-  meas tran early avg v(store) from=$&t1 to=$&t2
-  meas tran late avg v(store) from=$&t2 to=$&segment
-  meas tran current avg i(vsense) from=$&t2 to=$&segment
-  let start = v(store)[0]
-  let drift = 1e3 * (late - early) / (200 / 915e6 * 1e6)
-  echo pass $pass: source $&source V, rf peak $&peak V, store $&start to $&late V, drift $&drift mV/us
+  let const.start = v(store)[0]
+  let const.middle = middle_now
+  let const.early = early_now
+  let const.late = late_now
+  let const.current = current_now
+  let const.drift = 1e3 * (late_now - early_now) / (300 / 915e6 * 1e6)
 
-  * Accept only a rising output at the right peak that has nearly stopped
-  let in_window = (peak ge $peak_low) and (peak le $peak_high)
-  let rising = (late gt start) and (drift ge -0.02) and (drift lt 1)
-  if in_window and rising
+  * Keep each ladder node's level, and count the nodes that ended below
+  * their start
+  let const.falling = 0
+  let index = 0
+  foreach node xdut.xs1.p xdut.n1 xdut.xs2.p xdut.n2 xdut.xs3.p xdut.n3 xdut.xs4.p xdut.n4 xdut.xs5.p
+    meas tran node_late avg v($node) from=$&t_late to=$&segment
+    let const.profile[index] = node_late
+    if node_late lt v($node)[0]
+      let const.falling = const.falling + 1
+    end
+    let index = index + 1
+  end
+  destroy $curplot
+  setplot const
+  echo pass $&pass: source $&source V, rf peak $&peak V, store $&start to $&late V, drift $&drift mV/us, $&falling ladder nodes ended below their start
+
+  * Accept only an output at the right peak that still rises through the
+  * last 900 cycles but has nearly stopped, from a pass in which every ladder
+  * node ended above its start. A ladder that started below its settled
+  * level everywhere approaches it from below, so the figure can only err
+  * low. The match rings up from rest at the start of a pass, so STORE and
+  * the nodes may dip first.
+  let in_window = (peak ge rf_low) and (peak le rf_high)
+  if in_window and (falling eq 0) and (late gt start) and (late ge early) and (early ge middle) and (drift lt 1)
     let vout = late
     let iout_ua = 1e6 * current
     let pav_dbm = 10 * log10(source ^ 2 / (8 * 50) / 1e-3)
@@ -79,104 +128,81 @@ repeat 14
     echo pav_dbm = $&pav_dbm
     echo rf_peak_mv = $&rf_peak_mv
     echo drift_mv_us = $&drift
-    set accepted = 1
+    echo passes = $&pass
+    let accepted = 1
     break
   end
 
-  * Rescale the source on a log-log secant. The slope is taken only from
-  * passes that ended within 20 mV of each other, because the pump's input
-  * changes with its level.
-  if $previous_source gt 0
-    let ratio = source / $previous_source
-    if (abs(ln(ratio)) gt 2e-3) and (abs(late - $previous_end) lt 0.02)
-      let slope = ln(peak / $previous_peak) / ln(ratio)
-      if slope lt 0.3
-        let slope = 0.3
-      end
-      if slope gt 1.2
-        let slope = 1.2
-      end
-      set slope = "$&slope"
+  * Learn STORE's settling time constant from two passes at nearly the same
+  * peak, then aim the next start 2 mV below the level where the drift would
+  * stop, and 2 mV lower again for each ladder node that fell. One percent of peak moves the settled level by tens of millivolts,
+  * so passes whose peaks differ more say nothing about the constant. Far
+  * from the target peak the next pass starts where this one ended.
+  let near_peak = abs(peak / rf_target - 1) lt 0.015
+  let same_peak = 0
+  if rf_peak_last gt 0
+    let same_peak = abs(peak / rf_peak_last - 1) lt 0.003
+  end
+  if (late_last gt 0) and near_peak and same_peak and (abs(late - late_last) gt 0.001)
+    let tau_now = 1e3 * (late - late_last) / (drift_last - drift)
+    if (tau_now gt 1) and (tau_now lt 40)
+      let tau_us = tau_now
     end
   end
-  let amp_next = source * ($target / peak) ^ (1 / $slope)
-  set previous_source = "$&source"
-  set previous_peak = "$&peak"
-  set previous_end = "$&late"
-
-  * Bracket the settled level by passes at the right peak that kept one
-  * direction throughout
-  if in_window and (late gt start) and (drift ge 0) and (late gt $lower)
-    set lower = "$&late"
+  let margin = 0.002 + 0.002 * falling
+  let level = late - margin
+  if near_peak
+    let level = late + drift * tau_us / 1e3 - margin
   end
-  if in_window and (late lt start) and (drift le 0) and (late lt $upper)
-    set upper = "$&late"
+  if level gt late + 0.1
+    let level = late + 0.1
   end
-  if $lower ge $upper
-    set lower = -1
+  if level lt late - 0.1
+    let level = late - 0.1
   end
-
-  * Aim the next start below the estimate, inside the bracket. A rising
-  * pass resumes where it ended; elsewhere a 20 us settling constant
-  * turns the drift into a step.
-  let guess = late - 0.01
-  if (late gt start) and (drift gt 0)
-    let guess = late
+  if level gt 1.41
+    let level = 1.41
   end
-  if (drift ge 5) or (drift le -1)
-    let guess = late + 0.02 * drift
+  if level lt 0.05
+    let level = 0.05
   end
-  if guess gt late + 0.15
-    let guess = late + 0.15
-  end
-  if guess lt late - 0.15
-    let guess = late - 0.15
-  end
-  if (guess ge $upper) or (guess le $lower)
-    if ($upper lt 90) and ($lower gt 0)
-      let guess = ($lower + $upper) / 2
-    end
-  end
-  let level = guess
-  if level lt 0.02
-    let level = 0.02
+  let late_last = -1
+  if near_peak
+    let late_last = late
+    let drift_last = drift
   end
 
-  * Scale the ladder's measured profile to the new start
-  meas tran node0 avg v(xdut.xs1.p) from=$&t2 to=$&segment
-  meas tran node1 avg v(xdut.n1) from=$&t2 to=$&segment
-  meas tran node2 avg v(xdut.xs2.p) from=$&t2 to=$&segment
-  meas tran node3 avg v(xdut.n2) from=$&t2 to=$&segment
-  meas tran node4 avg v(xdut.xs3.p) from=$&t2 to=$&segment
-  meas tran node5 avg v(xdut.n3) from=$&t2 to=$&segment
-  meas tran node6 avg v(xdut.xs4.p) from=$&t2 to=$&segment
-  meas tran node7 avg v(xdut.n4) from=$&t2 to=$&segment
-  meas tran node8 avg v(xdut.xs5.p) from=$&t2 to=$&segment
+  * Rescale the source, then the ladder's measured profile to the new start
+  * The pump state differs from pass to pass, so the slope learned in the
+  * calibration runs is kept
+  let rf_peak = peak
+  let rf_same = 0
+  .include ctl/rfscale.ctl
   let scale = level / late
-  let ic = node0 * scale
+  let ic = profile[0] * scale
   alterparam ic0 = $&ic
-  let ic = node1 * scale
+  let ic = profile[1] * scale
   alterparam ic1 = $&ic
-  let ic = node2 * scale
+  let ic = profile[2] * scale
   alterparam ic2 = $&ic
-  let ic = node3 * scale
+  let ic = profile[3] * scale
   alterparam ic3 = $&ic
-  let ic = node4 * scale
+  let ic = profile[4] * scale
   alterparam ic4 = $&ic
-  let ic = node5 * scale
+  let ic = profile[5] * scale
   alterparam ic5 = $&ic
-  let ic = node6 * scale
+  let ic = profile[6] * scale
   alterparam ic6 = $&ic
-  let ic = node7 * scale
+  let ic = profile[7] * scale
   alterparam ic7 = $&ic
-  let ic = node8 * scale
+  let ic = profile[8] * scale
   alterparam ic8 = $&ic
   alterparam ic9 = $&level
-  alterparam amp = $&amp_next
+  alterparam rf_amp = $&rf_amp
   reset
 end
 
-if $accepted eq 0
-  echo no settled output within the peak window after $pass passes
+if accepted eq 0
+  echo no settled output within the peak window after $&pass passes
 end
 .endc

@@ -1,9 +1,9 @@
 * Rectifier output at 350 mV peak
 
-.param peak_target=0.34825
+.param peak_target=0.34825 start_level=1.38
 .control
-let peak_low = 0.3465
-let peak_high = 0.35
+let rf_low = 0.3465
+let rf_high = 0.35
 .endc
 
 .include rect.inc

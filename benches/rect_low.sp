@@ -1,9 +1,9 @@
 * Rectifier output at 250 mV peak
 
-.param peak_target=0.24875
+.param peak_target=0.24875 start_level=1.0
 .control
-let peak_low = 0.2475
-let peak_high = 0.25
+let rf_low = 0.2475
+let rf_high = 0.25
 .endc
 
 .include rect.inc
