@@ -1,6 +1,11 @@
 * Quiescent current
 .include wake.inc
 
+* Feed that stops at feed_stop, for the hold-up run. It stands in for the
+* pump, which the bench keeps off, and leaves STORE free once it stops.
+.param feed_stop=0
+Bfeed src STORE I = V(src, STORE) / 1k * 0.5 * (1 - tanh((time - {feed_stop}) / 1u))
+
 .control
 .include ctl/trim.ctl
 
@@ -26,6 +31,24 @@ let i_na = -i_store * 1e9
 print i_na
 if vload_end < 0.9 * vdd_level
   echo Error: the load rail is not connected at the end of the run, so the macro is not released
+end
+destroy $curplot
+
+* Hold-up: released at the corner level with the core at 1 uA, then the feed
+* stops at 100 us and the 1 nF store carries the core and the leakage alone
+setplot const
+alterparam rsrc = 1e12
+alterparam feed_stop = 100u
+alterparam iload = 1u
+reset
+tran 0.2u 1000u 0 0.2u
+let t_disconnect = 0
+meas tran t_disconnect when v(xdut.out)=v(xdut.hystb) fall=1
+if t_disconnect gt 100e-6
+  let t_hold_us = (t_disconnect - 100e-6) * 1e6
+  print t_hold_us
+else
+  echo no disconnect within 900 us of the feed stopping
 end
 destroy $curplot
 

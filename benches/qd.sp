@@ -9,9 +9,11 @@
 
 * Vertical PNP under each p+ region: the region's drawn area and perimeter as
 * the emitter, the well as the base, the substrate as the collector. The MOS
-* model has no such path, so the bench adds it. Half the well under each region.
+* model has no such path, so the bench adds it. The collector area is set so
+* that each PNP's collector junction holds half the capacitance that the kit's
+* n-well diode (ddnwpsub) gives the drawn well of 1552 um2 and 158 um, 144 fF.
 .param anode_area=285p anode_perimeter=1557u drain_area=294p drain_perimeter=1618.8u
-.param well_half_area=537p well_half_perimeter=66u
+.param well_half_area=74p well_half_perimeter=79u
 
 * one diode with its anode, cathode and well currents sensed
 .subckt sensed A K W SUB

@@ -17,6 +17,7 @@
 .param ic8={0.9 * level} ic9={level}
 .csparam amp_start={rf_amp}
 .csparam level_start={level}
+.csparam max_passes={max_passes}
 
 * Feed the core from 50 ohm through the match
 Vsource open 0 sin(0 {rf_amp} 915meg)
@@ -30,12 +31,12 @@ Vsense store load 0
 Iload load 0 1u
 Xshunt load 0 bench_shunt
 
-.ic v(xdut.xs1.p)={ic0} v(xdut.n1)={ic1} v(xdut.xs2.p)={ic2} v(xdut.n2)={ic3}
-+ v(xdut.xs3.p)={ic4} v(xdut.n3)={ic5} v(xdut.xs4.p)={ic6} v(xdut.n4)={ic7}
-+ v(xdut.xs5.p)={ic8} v(store)={ic9}
+.ic v(xdut.p1)={ic0} v(xdut.n1)={ic1} v(xdut.p2)={ic2} v(xdut.n2)={ic3}
++ v(xdut.p3)={ic4} v(xdut.n3)={ic5} v(xdut.p4)={ic6} v(xdut.n4)={ic7}
++ v(xdut.p5)={ic8} v(store)={ic9}
 
 .control
-save v(open) v(rf) v(store) v(xdut.xs1.p) v(xdut.n1) v(xdut.xs2.p) v(xdut.n2) v(xdut.xs3.p) v(xdut.n3) v(xdut.xs4.p) v(xdut.n4) v(xdut.xs5.p) i(vsense)
+save v(open) v(rf) v(store) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4) v(xdut.p5) i(vsense)
 
 * search state
 setplot const
@@ -44,6 +45,7 @@ let rf_amp = amp_start
 let rf_amp_last = 0
 let rf_peak_last = 0
 let rf_slope = 1
+let rf_demod = 0
 let tau_us = 10
 let late_last = -1
 let drift_last = 0
@@ -71,7 +73,7 @@ let segment = 1830 / 915e6
 let t_middle = segment - 900 / 915e6
 let t_early = segment - 600 / 915e6
 let t_late = segment - 300 / 915e6
-while pass lt 10
+while pass lt max_passes
   let pass = pass + 1
   tran $&rf_step $&segment 0 $&rf_step
 
@@ -99,11 +101,13 @@ while pass lt 10
   * their start
   let const.falling = 0
   let index = 0
-  foreach node xdut.xs1.p xdut.n1 xdut.xs2.p xdut.n2 xdut.xs3.p xdut.n3 xdut.xs4.p xdut.n4 xdut.xs5.p
+  foreach node xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4 xdut.p5
     meas tran node_late avg v($node) from=$&t_late to=$&segment
     let const.profile[index] = node_late
     if node_late lt v($node)[0]
       let const.falling = const.falling + 1
+      let node_fall_mv = 1e3 * (v($node)[0] - node_late)
+      echo   $node fell by $&node_fall_mv mV
     end
     let index = index + 1
   end
@@ -135,9 +139,12 @@ while pass lt 10
 
   * Learn STORE's settling time constant from two passes at nearly the same
   * peak, then aim the next start 2 mV below the level where the drift would
-  * stop, and 2 mV lower again for each ladder node that fell. One percent of peak moves the settled level by tens of millivolts,
-  * so passes whose peaks differ more say nothing about the constant. Far
-  * from the target peak the next pass starts where this one ended.
+  * stop, and 2 mV lower again for each ladder node that fell. One percent of
+  * peak moves the settled level by tens of millivolts, so passes whose peaks
+  * differ more say nothing about the constant. Far from the target peak the
+  * next pass starts a margin below where this one ended. While more than two
+  * nodes fall, the ladder's shape is still settling and STORE's drift says
+  * little, so the next pass simply continues from this one's end.
   let near_peak = abs(peak / rf_target - 1) lt 0.015
   let same_peak = 0
   if rf_peak_last gt 0
@@ -153,6 +160,9 @@ while pass lt 10
   let level = late - margin
   if near_peak
     let level = late + drift * tau_us / 1e3 - margin
+  end
+  if falling gt 2
+    let level = late
   end
   if level gt late + 0.1
     let level = late + 0.1
@@ -172,31 +182,20 @@ while pass lt 10
     let drift_last = drift
   end
 
-  * Rescale the source, then the ladder's measured profile to the new start
-  * The pump state differs from pass to pass, so the slope learned in the
-  * calibration runs is kept
+  * Rescale the source with the slope learned in the calibration runs,
+  * because the pump state differs from pass to pass
   let rf_peak = peak
   let rf_same = 0
   .include ctl/rfscale.ctl
+
+  * Scale the ladder's measured profile to the new start
   let scale = level / late
-  let ic = profile[0] * scale
-  alterparam ic0 = $&ic
-  let ic = profile[1] * scale
-  alterparam ic1 = $&ic
-  let ic = profile[2] * scale
-  alterparam ic2 = $&ic
-  let ic = profile[3] * scale
-  alterparam ic3 = $&ic
-  let ic = profile[4] * scale
-  alterparam ic4 = $&ic
-  let ic = profile[5] * scale
-  alterparam ic5 = $&ic
-  let ic = profile[6] * scale
-  alterparam ic6 = $&ic
-  let ic = profile[7] * scale
-  alterparam ic7 = $&ic
-  let ic = profile[8] * scale
-  alterparam ic8 = $&ic
+  let index = 0
+  foreach name ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7 ic8
+    let ic = profile[index] * scale
+    alterparam $name = $&ic
+    let index = index + 1
+  end
   alterparam ic9 = $&level
   alterparam rf_amp = $&rf_amp
   reset

@@ -24,17 +24,38 @@ Cstore STORE 0 1n
 
 * macro, fed from the 50 ohm source and the L-match
 Xdut rf STORE VLOAD T0 T1 T2 T3 0 skov_harvest
-Vrf rf_open 0 sin(0 {rf_amp} 915meg)
 Rsource rf_open rf_feed 50
 Xmatch rf_feed rf 0 lmatch
 
+* RF source whose amplitude is the node rf_level. With agc_on = 1 a slow loop
+* holds the fundamental at the pump input at agc_target from 0.3 us on, once
+* the match has rung up, so that the peak stays put while the pump's input
+* follows STORE. The loop's crossover is near 0.4 MHz, and the demodulator's
+* 30 ns filters pass 0.3 % of the ripple at twice the carrier.
+.param agc_on=0 agc_target=0.35
+Brf rf_open 0 V = V(rf_level) * sin(2 * pi * 915e6 * time)
+Crf_level rf_level 0 1p
+Rrf_level rf_level rf_set 1e15
+Vrf_set rf_set 0 {rf_amp}
+Brf_loop 0 rf_level I = {agc_on} * 2e-6 * 0.5 * (1 + tanh((time - 0.3e-6) / 20e-9))
++ * ({agc_target} - sqrt(V(rf_i) * V(rf_i) + V(rf_q) * V(rf_q) + 1e-12))
+Crf_i rf_i 0 1p
+Brf_i 0 rf_i I = 33.33e-6 * (2 * V(rf) * sin(2 * pi * 915e6 * time) - V(rf_i))
+Crf_q rf_q 0 1p
+Brf_q 0 rf_q I = 33.33e-6 * (2 * V(rf) * cos(2 * pi * 915e6 * time) - V(rf_q))
+.ic v(rf_level)={rf_amp}
+
 * Start state of every run: the ladder at its share of STORE, the comparator's
 * first and second stage, its outputs and the load rail all at "below threshold".
-.ic v(xdut.xrect.xs1.p)={0.1 * ic_store} v(xdut.xrect.n1)={0.2 * ic_store}
-+ v(xdut.xrect.xs2.p)={0.3 * ic_store} v(xdut.xrect.n2)={0.4 * ic_store}
-+ v(xdut.xrect.xs3.p)={0.5 * ic_store} v(xdut.xrect.n3)={0.6 * ic_store}
-+ v(xdut.xrect.xs4.p)={0.7 * ic_store} v(xdut.xrect.n4)={0.8 * ic_store}
-+ v(xdut.xrect.xs5.p)={0.9 * ic_store}
+* The top bench replaces the ladder's share with a settled profile.
+.param lad0={0.1 * ic_store} lad1={0.2 * ic_store} lad2={0.3 * ic_store}
+.param lad3={0.4 * ic_store} lad4={0.5 * ic_store} lad5={0.6 * ic_store}
+.param lad6={0.7 * ic_store} lad7={0.8 * ic_store} lad8={0.9 * ic_store}
+.ic v(xdut.xrect.p1)={lad0} v(xdut.xrect.n1)={lad1}
++ v(xdut.xrect.p2)={lad2} v(xdut.xrect.n2)={lad3}
++ v(xdut.xrect.p3)={lad4} v(xdut.xrect.n3)={lad5}
++ v(xdut.xrect.p4)={lad6} v(xdut.xrect.n4)={lad7}
++ v(xdut.xrect.p5)={lad8}
 + v(xdut.xcmp.o1)={ic_store} v(xdut.xcmp.o2)=0
 + v(xdut.out)=0 v(xdut.hystb)={ic_store} v(VLOAD)=0
 

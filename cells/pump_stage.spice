@@ -1,5 +1,5 @@
 * Pump stage
-.subckt pump_stage RF IN OUT VSS WB
+.subckt pump_stage RF IN OUT VSS WB P
 
 * Diodes. The second well sits on WB, the output of the stage two below.
 XD1 IN P P qdiode

@@ -222,7 +222,7 @@ def core_deck(models, wave_file):
     window = FOURIER_CYCLES / FREQUENCY
     ladder = []
     for stage in range(1, 6):
-        ladder.append(f"xdut.xs{stage}_p")
+        ladder.append(f"xdut.p{stage}")
         ladder.append("out" if stage == 5 else f"xdut.n{stage}")
     start = " ".join(f"v({node})={START_V * (index + 1) / 10:.4f}" for index, node in enumerate(ladder))
     return f"""* Rectifier core input impedance

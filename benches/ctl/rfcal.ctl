@@ -2,6 +2,8 @@
 * Short runs of 400 cycles at the bench's RF step (rf_step). The peak is the
 * larger excursion of the pump input over the last 200 cycles, once the match
 * has rung up. rf_amp, rf_target, rf_low and rf_high are set by the bench.
+* Where the bench demodulates the pump input (rf_demod = 1), the fundamental
+* over the same cycles is kept in rf_fund.
 setplot const
 let rf_pass = 0
 let rf_same = 1
@@ -13,6 +15,11 @@ while rf_pass lt 6
   tran $&rf_step 0.4372u 0 $&rf_step
   meas tran rf_cal_high max v(rf) from=0.2186u to=0.4372u
   meas tran rf_cal_low min v(rf) from=0.2186u to=0.4372u
+  if rf_demod gt 0
+    meas tran rf_cal_i avg v(rf_i) from=0.2186u to=0.4372u
+    meas tran rf_cal_q avg v(rf_q) from=0.2186u to=0.4372u
+    let const.rf_fund = sqrt(rf_cal_i ^ 2 + rf_cal_q ^ 2)
+  end
   let const.rf_peak = rf_cal_high
   if -rf_cal_low gt rf_cal_high
     let const.rf_peak = -rf_cal_low
