@@ -78,3 +78,15 @@ datasheet: setup
 plots: setup
 	build/venv/bin/pip install --quiet matplotlib==3.11.2
 	$(PYTHON) scripts/plots.py
+
+# rect and iq at fast_hot on the schematic with the pump's vertical PNPs
+.PHONY: run-pnp run-rect-halving
+run-pnp: setup
+	$(PYTHON) scripts/pnp_variant.py
+	signoff sim build/pnp.toml rect_sub --corner fast_hot --out build/runs/pnp_rect
+	signoff sim build/pnp.toml iq --corner fast_hot --out build/runs/pnp_iq
+
+# rect at every corner with its step halved, against make run-rect
+run-rect-halving: setup layout
+	for corner in typ slow_cold fast_hot; do \
+	  $(SIM) rect --corner $$corner --at points=320 --out build/runs/rect_half_$$corner; done

@@ -1,8 +1,9 @@
 * Quasi-diode eta at the ten ladder positions
 
 * Tap k of the ten-diode ladder sits at k/10 of STORE. Odd positions are each
-* stage's first diode (well on its cathode, P), even positions its second (well
-* on the output of the stage two below, four taps down, VSS for stages 1 and 2).
+* stage's first diode (well on its cathode, P, but on VSS in stage 1), even
+* positions its second (well on the output of the stage two below, four taps
+* down, VSS for stages 1 and 2).
 * The ladder is set for STORE at 1.2 V and at 1.4 V whatever the corner's vdd,
 * because the pump holds its ladder there and not at the corner's level.
 .param swing=0.1
@@ -49,7 +50,7 @@ Vtap7 n7 0 {0.7 * level}
 Vtap8 n8 0 {0.8 * level}
 Vtap9 n9 0 {0.9 * level}
 Vtap10 n10 0 {level}
-Xp1 n1 n1 position
+Xp1 n1 0 position
 Xp2 n2 0 position
 Xp3 n3 n3 position
 Xp4 n4 0 position

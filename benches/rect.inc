@@ -97,14 +97,15 @@ while pass lt max_passes
   let const.current = current_now
   let const.drift = 1e3 * (late_now - early_now) / (300 / 915e6 * 1e6)
 
-  * Keep each ladder node's level, and count the nodes that ended below
-  * their start
+  * Keep each ladder node's level, and count the nodes that ended more than
+  * 0.5 mV below their start. A settled ladder restarted from its own cycle
+  * averages ends up to 0.1 mV below them.
   let const.falling = 0
   let index = 0
   foreach node xdut.p1 xdut.n1 xdut.p2 xdut.n2 xdut.p3 xdut.n3 xdut.p4 xdut.n4 xdut.p5
     meas tran node_late avg v($node) from=$&t_late to=$&segment
     let const.profile[index] = node_late
-    if node_late lt v($node)[0]
+    if node_late lt v($node)[0] - 0.5e-3
       let const.falling = const.falling + 1
       let node_fall_mv = 1e3 * (v($node)[0] - node_late)
       echo   $node fell by $&node_fall_mv mV
@@ -122,7 +123,7 @@ while pass lt max_passes
   * low. The match rings up from rest at the start of a pass, so STORE and
   * the nodes may dip first.
   let in_window = (peak ge rf_low) and (peak le rf_high)
-  if in_window and (falling eq 0) and (late gt start) and (late ge early) and (early ge middle) and (drift lt 1)
+  if in_window and (falling eq 0) and (late gt start - 0.5e-3) and (late gt early - 1e-6) and (early gt middle - 1e-6) and (drift lt 1)
     let vout = late
     let iout_ua = 1e6 * current
     let pav_dbm = 10 * log10(source ^ 2 / (8 * 50) / 1e-3)
@@ -144,7 +145,7 @@ while pass lt max_passes
   * differ more say nothing about the constant. Far from the target peak the
   * next pass starts a margin below where this one ended. While more than two
   * nodes fall, the ladder's shape is still settling and STORE's drift says
-  * little, so the next pass simply continues from this one's end.
+  * little, so the next pass continues from 1 mV below this one's end.
   let near_peak = abs(peak / rf_target - 1) lt 0.015
   let same_peak = 0
   if rf_peak_last gt 0
@@ -162,7 +163,7 @@ while pass lt max_passes
     let level = late + drift * tau_us / 1e3 - margin
   end
   if falling gt 2
-    let level = late
+    let level = late - 0.001
   end
   if level gt late + 0.1
     let level = late + 0.1

@@ -9,7 +9,7 @@ OUTPUT = globals().get("output", "build/gds/rect_core.gds")
 # Well net of each stage's two quasi-diodes: IN, P, OUT, WB (the output of the
 # stage two below) or VSS
 WELLS = [
-    ("P", "WB"),  # stage 1
+    ("VSS", "WB"),  # stage 1
     ("P", "WB"),  # stage 2
     ("P", "WB"),  # stage 3
     ("P", "WB"),  # stage 4
@@ -46,7 +46,8 @@ RING_W = 0.5
 # Stage: coupling column over the first diode, hold column over the second
 STAGE_PITCH = 150.0
 DIODE_X = (28.0, 82.0)
-PLATES = 6
+COUPLING_PLATES = 4
+HOLD_PLATES = 3
 PLATE_W, PLATE_L = 70.0, 71.0
 PLATE_GAP = 3.0
 COUPLING_X = 0.6
@@ -184,19 +185,20 @@ def make_stage(diode, places):
     for x in DIODE_X:
         stage.insert(db.DCellInstArray(diode.cell_index(), db.DTrans(x, DIODE_Y)))
 
-    # Place six plates a column, the coupling column (P over RF) left
+    # Place the coupling column (P over RF) left and the hold column right
     band_bottom = DIODE_Y + places["top"] + 1.2
     band_top = band_bottom + 6.0
     plate_bottom = band_top + 3.0
     plate_pitch = PLATE_L + PLATE_GAP
-    plate_top = plate_bottom + (PLATES - 1) * plate_pitch + PLATE_L
     cmim = layout.create_cell("cmim", "SG13_dev",
                               {"model": "cap_cmim", "w": "70u", "l": "71u"})
-    for x in (COUPLING_X, HOLD_X):
-        for plate in range(PLATES):
+    for x, plates in ((COUPLING_X, COUPLING_PLATES), (HOLD_X, HOLD_PLATES)):
+        column_top = plate_bottom + (plates - 1) * plate_pitch + PLATE_L
+        for plate in range(plates):
             stage.insert(db.DCellInstArray(cmim.cell_index(), db.DTrans(x, plate_bottom + plate * plate_pitch)))
-        box(stage, "Metal5", x - 0.6, plate_bottom - 0.6, x + PLATE_W + 0.6, plate_top + 0.6)
-        box(stage, "TopMetal1", x + 0.35, plate_bottom + 0.22, x + PLATE_W - 0.35, plate_top - 0.22)
+        box(stage, "Metal5", x - 0.6, plate_bottom - 0.6, x + PLATE_W + 0.6, column_top + 0.6)
+        box(stage, "TopMetal1", x + 0.35, plate_bottom + 0.22, x + PLATE_W - 0.35, column_top - 0.22)
+    plate_top = plate_bottom + (COUPLING_PLATES - 1) * plate_pitch + PLATE_L
 
     # Bring P down from the coupling top plates to both diodes
     diode_a = [x + STRAP_A for x in DIODE_X]
