@@ -75,6 +75,7 @@ option trtol=7
 setplot const
 let ladder = vector(9) * 0
 reset
+option trtol=7
 tran $&rf_step 1u 0 $&rf_step
 let index = 0
 foreach node xdut.xrect.p1 xdut.xrect.n1 xdut.xrect.p2 xdut.xrect.n2 xdut.xrect.p3 xdut.xrect.n3 xdut.xrect.p4 xdut.xrect.n4 xdut.xrect.p5
