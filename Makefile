@@ -29,7 +29,7 @@ match: setup
 
 # Runs recorded in doc/runs.rst, outside CI. Each leaves its figures in
 # build/signoff/skov_harvest.sim.BENCH/spec/values.csv.
-.PHONY: run-rect run-trim-codes run-lowest-release run-top-cpu datasheet plots
+.PHONY: run-rect run-trim-codes run-lowest-release run-top-cpu run-crossings datasheet plots
 
 # rectifier at the three corners, with its CPU time
 run-rect: setup
@@ -48,6 +48,15 @@ run-lowest-release: setup
 # whole circuit at typ, with its CPU time
 run-top-cpu: setup
 	/usr/bin/time -f "top typ: %U s CPU" $(SIM) top --corner typ
+
+# shortest bench of each wake block at the crossings: STORE 1.4 V at slow_cold,
+# 0.8 V at fast_hot, and the passive corners against the opposite MOS corner
+run-crossings: setup
+	for bench in refloop ramp thr on; do \
+	  $(SIM) $$bench --corner slow_cold --samples 0 --at vdd=1.4 --out build/signoff/crossings.$$bench.supply_slow; \
+	  $(SIM) $$bench --corner fast_hot --samples 0 --at vdd=0.8 --out build/signoff/crossings.$$bench.supply_fast; \
+	  signoff sim crossings/passives.toml $$bench --corner fast_wcs,slow_bcs --samples 0 --out build/signoff/crossings.$$bench.passives; \
+	done
 
 # datasheet table from the last whole sign-off run
 datasheet: setup

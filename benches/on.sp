@@ -1,6 +1,11 @@
 * Load rail after release
 .include wake.inc
 
+* Newton stalled on the release edge at slow_cold ('timestep too small') with the
+* default gmin of 1 pS. 10 pS across each junction lets it through and moves no
+* figure by more than 0.1 mV.
+.option gmin=1e-11
+
 .control
 .include ctl/trim.ctl
 

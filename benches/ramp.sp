@@ -1,6 +1,11 @@
 * Load rail and reference start-up on a fast STORE ramp
 .include wake.inc
 
+* Newton stalled on the release edge at slow_cold ('timestep too small') with the
+* default gmin of 1 pS. 10 pS across each junction lets it through and moves no
+* figure by more than 0.1 mV.
+.option gmin=1e-11
+
 .control
 .include ctl/trim.ctl
 
@@ -20,7 +25,7 @@ reset
 tran 0.1u 200u 0 0.1u
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat v(store) v(xdut.vref) v(xdut.ready) v(vload)
+wrdata ramp.dat v(store) v(xdut.vref) v(xdut.ready) v(vload) v(xdut.out)
 destroy $curplot
 
 .include ctl/persist.ctl

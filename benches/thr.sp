@@ -1,7 +1,13 @@
 * Release and disconnect levels
 .include wake.inc
 
+* Newton stalled on the release edge at slow_cold ('timestep too small') with the
+* default gmin of 1 pS. 10 pS across each junction lets it through and moves no
+* figure by more than 0.1 mV.
+.option gmin=1e-11
+
 .control
+set narrow_trim
 .include ctl/trim.ctl
 
 * full ramp at the corner temperature with the trimmed code

@@ -13,9 +13,10 @@ XMNC PG VREF D2 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * Ramp compensation
 * While STORE ramps, PG follows it and its charge to VSS is drawn through XMPD and copied three times
-* into VREF. This gate supplies that charge to D2 instead, so VREF stays within 5 mV of its settled
-* value at STORE = 0.80 V on an 8.5 mV/us ramp. Thick oxide, because thin-oxide tunnelling into D2 moved VREF 11 mV at fast_hot.
-XMCC STORE D2 STORE STORE sg13_hv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ about 8 fF, equal to PG's capacitance to VSS at 0.8 V STORE
+* into VREF. This capacitor supplies that charge to D2 instead, so VREF stays within 5 mV of its settled
+* value at STORE = 0.80 V. A MOS gate capacitor stays in depletion at ss and 0 C (5.5 fF from an hv PMOS
+* gate against 8 fF needed), and a thin-oxide gate leaks into D2 at fast_hot, so it is a MIM capacitor.
+XCR D2 STORE cap_cmim w=2.3u l=2.3u $ about 8 fF at every corner; bottom plate on STORE keeps its substrate capacitance off D2
 
 * R1, 12 % of it in rppd
 * The rppd part tilts the R2/R1 ratio by about -300 ppm/K to take 0.1 mV/K off the positive drift of VREF.

@@ -107,6 +107,36 @@ def gap_after(time, store, vload, when, delay=10e-6):
     return value_at(time, store, when + delay) - value_at(time, vload, when + delay)
 
 
+def mean_slope(time, signal, window):
+    """Slope of the least-squares line through signal over the last window seconds, in units per second.
+
+    The fit is taken over time, not over samples, so the simulator's uneven steps
+    carry no weight, and ripple within the window averages out.
+    """
+    start = time[-1] - window
+    if start < time[0]:
+        raise NoEvent(f"the run lasts {(time[-1] - time[0]) * 1e6:.3f} us, shorter than the {window * 1e6:.3f} us window")
+    inside = time > start
+    when = np.concatenate(([start], time[inside]))
+    level = np.concatenate(([value_at(time, signal, start)], signal[inside]))
+    centre = start + window / 2
+    mean_level = np.trapezoid(level, when) / window
+    covariance = np.trapezoid((when - centre) * (level - mean_level), when)
+    spread = np.trapezoid((when - centre) ** 2, when)
+    return float(covariance / spread)
+
+
+def on_throughout(time, vload, store, start, share=0.5):
+    """Fail unless the load rail stays above share x STORE from start to the end of the run."""
+    inside = time >= start
+    low = np.nonzero(inside & (vload <= share * store))[0]
+    if len(low):
+        raise NoEvent(f"the core is off at {time[low[0]] * 1e6:.3f} us, inside the last "
+                      f"{(time[-1] - start) * 1e6:.3f} us (VLOAD {vload[low[0]]:.4f} V, STORE {store[low[0]]:.4f} V)")
+    if value_at(time, vload, start) <= share * value_at(time, store, start):
+        raise NoEvent(f"the core is off at {start * 1e6:.3f} us, where the last microsecond begins")
+
+
 def low_at_start(table, names, fraction=0.1):
     """Fail unless each named node starts below fraction x STORE."""
     store = column(table, "v(store)")[0]
@@ -120,7 +150,9 @@ def low_at_start(table, names, fraction=0.1):
 def ramp(table):
     time, store = column(table, "time"), column(table, "v(store)")
     vref, ready, vload = column(table, "v(xdut.vref)"), column(table, "v(xdut.ready)"), column(table, "v(vload)")
+    out = column(table, "v(xdut.out)")
     yield "vload_max", float(np.max(vload))
+    yield "out_max", float(np.max(out))
     yield "v_ref_ok", settle_level(time, store, vref, ready)
 
 
@@ -138,6 +170,10 @@ def top(table):
     released = first_release(time, column(table, "v(xdut.out)"), column(table, "v(xdut.hystb)"))
     yield "t_release_us", released * 1e6
     yield "v_gap", gap_after(time, store, vload, released)
+
+    # Take STORE's slope only while the core is on, since an idle core costs the pump nothing.
+    on_throughout(time, vload, store, time[-1] - 1e-6)
+    yield "store_slope", mean_slope(time, store, 1e-6) * 1e-3
 
 
 BENCHES = {"ramp": ramp, "on": on, "top": top}

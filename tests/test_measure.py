@@ -109,11 +109,45 @@ def test_ramp_figures_pick_the_highest_load_in_either_order(tmp_path):
     for peak_at in (10e-6, 140e-6):
         vload = np.where(np.abs(time - peak_at) < 1e-6, 0.07, 0.01)
         write_table(tmp_path / "ramp.dat", {"time": time, "v(store)": store, "v(xdut.vref)": vref,
-                                            "v(xdut.ready)": ready, "v(vload)": vload})
+                                            "v(xdut.ready)": ready, "v(vload)": vload,
+                                            "v(xdut.out)": np.zeros_like(time)})
         done = run_script("ramp", tmp_path)
         assert done.returncode == 0, done.stderr
         assert "vload_max = 0.07\n" in done.stdout
         assert "v_ref_ok = 0.425" in done.stdout
+
+
+def ramp_table(out):
+    time, store, vref, ready = ramp_signals(50e-6)
+    return {"time": time, "v(store)": store, "v(xdut.vref)": vref, "v(xdut.ready)": ready,
+            "v(vload)": np.full_like(time, 1e-4), "v(xdut.out)": out}
+
+
+def test_out_max_is_the_highest_out_in_either_order(tmp_path):
+    time = ramp_signals(50e-6)[0]
+    for early, late in ((0.513, 0.2), (0.2, 0.513)):
+        out = np.where(np.abs(time - 30e-6) < 1e-6, early, 0.0) + np.where(np.abs(time - 120e-6) < 1e-6, late, 0.0)
+        done = run_script("ramp", write_table(tmp_path / "ramp.dat", ramp_table(out)).parent)
+        assert done.returncode == 0, done.stderr
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+        assert float(figures["out_max"]) == pytest.approx(0.513, abs=1e-6)
+        assert float(figures["vload_max"]) == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_out_max_follows_out_and_not_store(tmp_path):
+    time, store = ramp_signals(50e-6)[:2]
+    done = run_script("ramp", write_table(tmp_path / "ramp.dat", ramp_table(0.5 * store)).parent)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["out_max"]) == pytest.approx(0.425, abs=1e-6)
+
+
+def test_ramp_without_out_fails(tmp_path):
+    table = ramp_table(np.zeros(1501))
+    del table["v(xdut.out)"]
+    done = run_script("ramp", write_table(tmp_path / "ramp.dat", table).parent)
+    assert done.returncode == 1
+    assert "no vector v(xdut.out)" in done.stderr
+    assert "out_max" not in done.stdout
 
 
 def top_signals(out_start=0.0):
@@ -139,6 +173,16 @@ def test_top_fails_when_out_starts_high(tmp_path):
     assert "not low at t = 0" in done.stderr
 
 
+def test_top_fails_when_vload_starts_high(tmp_path):
+    signals = top_signals()
+    signals["v(vload)"] = np.where(signals["time"] < 0.5e-6, 0.9, signals["v(vload)"])
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 1
+    assert "v(vload) not low at t = 0" in done.stderr
+    assert "v(xdut.out)" not in done.stderr
+    assert "releases" not in done.stdout
+
+
 def test_top_without_release_prints_zero_events_and_no_gap(tmp_path):
     signals = top_signals()
     signals["v(xdut.out)"] = np.zeros_like(signals["time"])
@@ -150,6 +194,65 @@ def test_top_without_release_prints_zero_events_and_no_gap(tmp_path):
     assert "v_gap" not in done.stdout
 
 
+# STORE's slope with the core on
+
+def slope_signals(slope_mv_per_us, core_off_at=None):
+    time = np.linspace(0, 15e-6, 3001)
+    store = 0.93 + slope_mv_per_us * 1e3 * time + 2e-4 * np.sin(2 * np.pi * 7.3e6 * time)
+    signals = {"time": time, "v(store)": store, "v(xdut.out)": np.where(time > 2e-6, store, 0.0)}
+    signals["v(xdut.hystb)"] = store - signals["v(xdut.out)"]
+    signals["v(vload)"] = np.where(time > 2e-6, store - 0.001, 0.0)
+    if core_off_at is not None:
+        signals["v(vload)"] = np.where(time > core_off_at, 0.0, signals["v(vload)"])
+    return signals
+
+
+@pytest.mark.parametrize("slope", [-1.0, 0.5, 2.0])
+def test_store_slope_is_the_mean_over_the_last_microsecond(tmp_path, slope):
+    done = run_script("top", write_table(tmp_path / "top.dat", slope_signals(slope)).parent)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["store_slope"]) == pytest.approx(slope, abs=0.02)
+
+
+def test_store_slope_reads_the_end_of_the_run():
+    time = np.linspace(0, 15e-6, 3001)
+    store = 1.0 + 2e3 * np.minimum(time, 14e-6) - 3e3 * np.maximum(time - 14e-6, 0.0)
+    assert measure.mean_slope(time, store, 1e-6) * 1e-3 == pytest.approx(-3.0, rel=1e-6)
+    assert measure.mean_slope(time, store, 0.5e-6) * 1e-3 == pytest.approx(-3.0, rel=1e-6)
+
+
+def test_store_slope_ignores_uneven_steps():
+    # A parabola's least-squares slope over a span is its slope at the centre,
+    # whichever way the samples crowd.
+    time = np.concatenate((np.linspace(0, 14.5e-6, 300), np.linspace(14.5e-6, 15e-6, 5001)[1:]))
+    store = 1.0 + 0.8e9 * np.maximum(time - 14e-6, 0.0) ** 2
+    assert measure.mean_slope(time, store, 1e-6) * 1e-3 == pytest.approx(0.8, rel=5e-3)
+
+
+def test_store_slope_needs_the_core_on_over_the_whole_microsecond(tmp_path):
+    done = run_script("top", write_table(tmp_path / "top.dat", slope_signals(0.5, core_off_at=14.5e-6)).parent)
+    assert done.returncode == 0, done.stderr
+    assert "v_gap = " in done.stdout
+    assert "store_slope = " not in done.stdout
+    assert "the core is off at 14.50" in done.stdout
+
+
+def test_store_slope_needs_a_microsecond_of_run():
+    time = np.linspace(0, 0.5e-6, 101)
+    with pytest.raises(measure.NoEvent, match="shorter than"):
+        measure.mean_slope(time, np.ones_like(time), 1e-6)
+
+
+def test_top_without_vload_fails(tmp_path):
+    signals = slope_signals(0.5)
+    del signals["v(vload)"]
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 1
+    assert "no vector v(vload)" in done.stderr
+    assert "store_slope = " not in done.stdout
+
+
 # broken input must fail
 
 def test_missing_file_fails(tmp_path):
@@ -158,11 +261,18 @@ def test_missing_file_fails(tmp_path):
     assert "does not exist" in done.stderr
 
 
-@pytest.mark.parametrize("case", ["garbled_text.dat", "short_row.dat", "no_header.dat", "time_backwards.dat"])
-def test_garbled_file_fails(tmp_path, case):
+@pytest.mark.parametrize("case, message", [
+    ("garbled_text.dat", "line 4: not a number"),
+    ("short_row.dat", "line 3: 4 values for 5 columns"),
+    ("no_header.dat", "has no header of distinct vector names"),
+    ("time_backwards.dat", "time does not increase"),
+])
+def test_garbled_file_fails(tmp_path, case, message):
     (tmp_path / "on.dat").write_text((CASES / "measure" / case).read_text())
     done = run_script("on", tmp_path)
     assert done.returncode == 1, done.stdout
+    assert message in done.stderr
+    assert " = " not in done.stdout
 
 
 def test_missing_vector_fails(tmp_path):

@@ -1,7 +1,9 @@
 * trim search at 35 C
 * Rising ramps at 1 mV/us from 0.6 to 1.3 V find, bit by bit, the largest code
 * that releases at or below 1.00 V, and the nearer of it and the next code is kept.
-* force_code >= 0 skips the search.
+* force_code >= 0 skips the search. A bench that sets narrow_trim ramps each trial
+* only through 0.85 to 1.15 V (trial.ctl), which places every code on the right side
+* of the target and measures the two codes next to it.
 setplot const
 let nvref = 0
 let vref35 = vector(2) * 0
@@ -34,10 +36,15 @@ while phase < 6
   if trial >= 0
     if tried[trial] = 0
       .include setcode.ctl
+      let trial_stop = 700u
       .include rise.ctl
+      if $?narrow_trim
+        let trial_stop = 325u
+        .include trial.ctl
+      end
       reset
       option temp=35
-      tran 0.2u 700u 0 0.2u
+      tran 0.2u $&trial_stop 0 0.2u
       let trim_vr = 9
       meas tran trim_vr find v(store) when v(xdut.out)=v(xdut.hystb) rise=1
       let const.vr_at[const.trial] = trim_vr
