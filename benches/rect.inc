@@ -20,9 +20,9 @@
 .csparam max_passes={max_passes}
 
 * Feed the core from 50 ohm through the match
-Vsource open 0 sin(0 {rf_amp} 915meg)
-Rsource open src 50
-Xmatch src rf 0 lmatch
+.include rfsource.inc
+Rsource rf_open rf_feed 50
+Xmatch rf_feed rf 0 lmatch
 Xdut rf store 0 rect_core
 
 * Load the core with 1 uA and the bench shunt through an ammeter. The board's
@@ -36,7 +36,7 @@ Xshunt load 0 bench_shunt
 + v(xdut.p5)={ic8} v(store)={ic9}
 
 .control
-save v(open) v(rf) v(store) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4) v(xdut.p5) i(vsense)
+save v(rf_open) v(rf_level) v(rf_i) v(rf_q) v(rf) v(store) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4) v(xdut.p5) i(vsense)
 
 * search state
 setplot const
@@ -45,16 +45,20 @@ let rf_amp = amp_start
 let rf_amp_last = 0
 let rf_peak_last = 0
 let rf_slope = 1
-let rf_demod = 0
-let tau_us = 10
+let rf_demod = 1
+let rf_fund = 0
+let rf_trtol = 7
+let source_end = 0
+let tau_us = 5
 let late_last = -1
+let lower = -1
+let upper = 99
 let drift_last = 0
 let pass = 0
 let accepted = 0
 let source = 0
 let peak = 0
 let start = 0
-let middle = 0
 let early = 0
 let late = 0
 let current = 0
@@ -62,15 +66,18 @@ let drift = 0
 let profile = vector(9) * 0
 let falling = 0
 
-* Set the source from the start state
+* Set the source from the start state, then let the source's loop hold the
+* fundamental found there, scaled to the target peak
 let rf_step = 1 / 915e6 / points
 .include ctl/rfcal.ctl
+let agc_target = rf_fund * rf_target / rf_peak
+alterparam agc_on = 1
+alterparam agc_target = $&agc_target
+reset
 
-* Run passes of 1830 cycles. Each ends with three windows of 300 whole cycles,
-* so the ripple drops out of the averages and their differences show whether
-* STORE still rises and how fast.
+* Run passes of 1830 cycles. Each ends with two windows of 300 whole cycles,
+* so the ripple drops out of the averages and their difference is the drift.
 let segment = 1830 / 915e6
-let t_middle = segment - 900 / 915e6
 let t_early = segment - 600 / 915e6
 let t_late = segment - 300 / 915e6
 while pass lt max_passes
@@ -78,20 +85,20 @@ while pass lt max_passes
   tran $&rf_step $&segment 0 $&rf_step
 
   * Measure the source, the pump input peak, STORE and the ladder
-  meas tran source_now max v(open) from=$&t_late to=$&segment
+  meas tran source_now max v(rf_open) from=$&t_late to=$&segment
+  meas tran level_end find v(rf_level) at=$&segment
   meas tran pass_high max v(rf) from=$&t_late to=$&segment
   meas tran pass_low min v(rf) from=$&t_late to=$&segment
-  meas tran middle_now avg v(store) from=$&t_middle to=$&t_early
   meas tran early_now avg v(store) from=$&t_early to=$&t_late
   meas tran late_now avg v(store) from=$&t_late to=$&segment
   meas tran current_now avg i(vsense) from=$&t_late to=$&segment
   let const.source = source_now
+  let const.source_end = level_end
   let const.peak = pass_high
   if -pass_low gt pass_high
     let const.peak = -pass_low
   end
   let const.start = v(store)[0]
-  let const.middle = middle_now
   let const.early = early_now
   let const.late = late_now
   let const.current = current_now
@@ -116,14 +123,14 @@ while pass lt max_passes
   setplot const
   echo pass $&pass: source $&source V, rf peak $&peak V, store $&start to $&late V, drift $&drift mV/us, $&falling ladder nodes ended below their start
 
-  * Accept only an output at the right peak that still rises through the
-  * last 900 cycles but has nearly stopped, from a pass in which every ladder
-  * node ended above its start. A ladder that started below its settled
-  * level everywhere approaches it from below, so the figure can only err
-  * low. The match rings up from rest at the start of a pass, so STORE and
-  * the nodes may dip first.
+  * Accept only an output at the right peak that has nearly stopped, from a
+  * pass in which STORE and every ladder node ended above their starts. A
+  * ladder that started below its settled level everywhere approaches it
+  * from below, so the figure can only err low. The drift may read down to
+  * -0.2 mV/us, the scatter of a settled output between passes. The match
+  * rings up from rest at the start of a pass, so the nodes may dip first.
   let in_window = (peak ge rf_low) and (peak le rf_high)
-  if in_window and (falling eq 0) and (late gt start - 0.5e-3) and (late gt early - 1e-6) and (early gt middle - 1e-6) and (drift lt 1)
+  if in_window and (falling eq 0) and (late gt start) and (drift gt -0.2) and (drift lt 1)
     let vout = late
     let iout_ua = 1e6 * current
     let pav_dbm = 10 * log10(source ^ 2 / (8 * 50) / 1e-3)
@@ -139,13 +146,16 @@ while pass lt max_passes
   end
 
   * Learn STORE's settling time constant from two passes at nearly the same
-  * peak, then aim the next start 2 mV below the level where the drift would
-  * stop, and 2 mV lower again for each ladder node that fell. One percent of
+  * peak. Where STORE moves faster than 5 mV/us, aim the next start at the
+  * level where the drift would stop, at most 10 mV away, because the
+  * ladder's shape lags a larger move. Slower, STORE sits on the bench
+  * shunt's knee, where its drift is far from linear in the level, and the
+  * next pass continues from this one's end. Either way the start lies
+  * 0.5 mV below, and 1 mV lower again for each ladder node that fell, but a
+  * ladder that rose everywhere simply continues. One percent of
   * peak moves the settled level by tens of millivolts, so passes whose peaks
-  * differ more say nothing about the constant. Far from the target peak the
-  * next pass starts a margin below where this one ended. While more than two
-  * nodes fall, the ladder's shape is still settling and STORE's drift says
-  * little, so the next pass continues from 1 mV below this one's end.
+  * differ more say nothing about the constant. While more than two nodes
+  * fall, the ladder's shape is still settling and STORE's drift says little.
   let near_peak = abs(peak / rf_target - 1) lt 0.015
   let same_peak = 0
   if rf_peak_last gt 0
@@ -157,13 +167,47 @@ while pass lt max_passes
       let tau_us = tau_now
     end
   end
-  let margin = 0.002 + 0.002 * falling
+  let margin = 0.0005 + 0.001 * falling
+  if (drift gt 0) and (falling eq 0)
+    let margin = 0
+  end
   let level = late - margin
-  if near_peak
-    let level = late + drift * tau_us / 1e3 - margin
+  if near_peak and (abs(drift) gt 5)
+    let move = drift * tau_us / 1e3
+    if move gt 0.01
+      let move = 0.01
+    end
+    if move lt -0.01
+      let move = -0.01
+    end
+    let level = late + move - margin
   end
   if falling gt 2
     let level = late - 0.001
+  end
+
+  * Bracket the settled level by passes at the target peak whose ladder has
+  * nearly its shape, rising below it and falling above it, and halve the
+  * bracket where the next start would reach the falling bound or lie far
+  * below the rising one. Near the bench shunt's knee the
+  * drift is far from linear in the level. A newer bound that crosses an
+  * older one replaces it.
+  if near_peak and (falling le 2) and (drift gt 0) and (late gt lower)
+    let lower = late
+    if lower ge upper
+      let upper = 99
+    end
+  end
+  if near_peak and (falling le 2) and (drift lt 0) and (late lt upper)
+    let upper = late
+    if upper le lower
+      let lower = -1
+    end
+  end
+  if (lower gt 0) and (upper lt 90) and (lower lt upper)
+    if (level lt lower - 0.01) or (level ge upper)
+      let level = (lower + upper) / 2
+    end
   end
   if level gt late + 0.1
     let level = late + 0.1
@@ -177,17 +221,23 @@ while pass lt max_passes
   if level lt 0.05
     let level = 0.05
   end
+  echo next start $&level V, settled level bracketed by $&lower and $&upper V
   let late_last = -1
   if near_peak
     let late_last = late
     let drift_last = drift
   end
 
-  * Rescale the source with the slope learned in the calibration runs,
-  * because the pump state differs from pass to pass
-  let rf_peak = peak
-  let rf_same = 0
-  .include ctl/rfscale.ctl
+  * Correct the loop's target by the peak's error where it exceeds 0.3 %, and
+  * start the next pass from the source amplitude at which this one ended.
+  * Each correction moves the drive and so the settled level, and 0.3 % of
+  * peak moves it by about 10 mV at slow_cold, so a drive that is close
+  * enough is left alone.
+  if abs(peak / rf_target - 1) gt 0.003
+    let agc_target = agc_target * rf_target / peak
+    alterparam agc_target = $&agc_target
+  end
+  let rf_amp = source_end
 
   * Scale the ladder's measured profile to the new start
   let scale = level / late

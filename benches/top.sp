@@ -1,12 +1,22 @@
 * Whole macro from RF
 .include wake.inc
-.param rf_points=20
+
+* Newton stalled on the release edge at slow_cold ('timestep too small') with the
+* default gmin of 1 pS, as in the other benches that pass through release.
+.option gmin=1e-11
+
+* RF step: 30 points a cycle, held by a truncation tolerance loose enough that
+* the step limit and not the error estimate sets the step. At 20 points the
+* pump at slow_cold could not lift STORE the 5 mV to release. Halving the
+* step moves none of top's figures (doc/runs.rst).
+.param rf_points=30
 .csparam source_peak = {match_source_peak}
 .csparam rf_points = {rf_points}
 .save v(rf) v(xdut.xrect.p1) v(xdut.xrect.n1) v(xdut.xrect.p2) v(xdut.xrect.n2) v(xdut.xrect.p3)
 .save v(xdut.xrect.n3) v(xdut.xrect.p4) v(xdut.xrect.n4) v(xdut.xrect.p5) v(rf_i) v(rf_q)
 
 .control
+set narrow_trim
 .include ctl/trim.ctl
 
 * release level at the corner temperature on the 1 mV/us ramp
@@ -15,9 +25,9 @@ let start_level = 0
 let static_level = 0
 let trial = code_trim
 .include ctl/setcode.ctl
-.include ctl/rise.ctl
+.include ctl/trial.ctl
 reset
-tran 0.2u 700u 0 0.2u
+tran 0.2u 325u 0 0.2u
 meas tran v_rise find v(store) when v(xdut.out)=v(xdut.hystb) rise=1
 let const.start_level = v_rise
 destroy $curplot
@@ -65,21 +75,21 @@ let rf_peak_last = 0
 let rf_slope = 1
 let rf_demod = 1
 let rf_fund = 0
+let rf_trtol = 40
 let rf_step = 1 / 915e6 / rf_points
-option trtol=7
 .include ctl/rfcal.ctl
 
-* Settle the ladder for 915 cycles there, then start every later run from
+* Settle the ladder for 550 cycles there, then start every later run from
 * its cycle-averaged levels. A ladder started at equal shares of STORE draws
 * far more current than the settled one and moved the input peak by 15 %.
 setplot const
 let ladder = vector(9) * 0
 reset
-option trtol=7
-tran $&rf_step 1u 0 $&rf_step
+option trtol=$&rf_trtol
+tran $&rf_step 0.6u 0 $&rf_step
 let index = 0
 foreach node xdut.xrect.p1 xdut.xrect.n1 xdut.xrect.p2 xdut.xrect.n2 xdut.xrect.p3 xdut.xrect.n3 xdut.xrect.p4 xdut.xrect.n4 xdut.xrect.p5
-  meas tran node_level avg v($node) from=0.6721u to=1u
+  meas tran node_level avg v($node) from=0.2721u to=0.6u
   let const.ladder[index] = node_level
   let index = index + 1
 end
@@ -125,47 +135,40 @@ end
 destroy $curplot
 
 * Whole circuit from the start state, the source's loop holding the
-* fundamental found in the calibration, and the peak checked in every
-* microsecond
+* fundamental that the calibration found, scaled to the target peak. The
+* post script checks the peak in every microsecond.
 setplot const
-let rf_peak_min = 1
-let rf_peak_max = 0
 alterparam rf_amp = $&rf_amp
 alterparam agc_on = 1
-alterparam agc_target = $&rf_fund
+let agc_target = rf_fund * rf_target / rf_peak
+alterparam agc_target = $&agc_target
 reset
-option trtol=7
-tran $&rf_step 15u 0 $&rf_step
-let window = 0
-while window lt 15
-  let from = window * 1e-6 + 0.2186e-6
-  let to = (window + 1) * 1e-6
-  meas tran window_high max v(rf) from=$&from to=$&to
-  meas tran window_low min v(rf) from=$&from to=$&to
-  let window_peak = window_high
-  if -window_low gt window_high
-    let window_peak = -window_low
-  end
-  if window_peak lt const.rf_peak_min
-    let const.rf_peak_min = window_peak
-  end
-  if window_peak gt const.rf_peak_max
-    let const.rf_peak_max = window_peak
-  end
-  let window = window + 1
+option trtol=$&rf_trtol
+
+* Run until 10.2 us after OUT rises, or 30 us. The release comes 4 us in at
+* typ and 14 us in at slow_cold, where STORE rises at only 0.7 mV/us.
+stop when v(xdut.out) > 0.5
+tran $&rf_step 30u 0 $&rf_step
+let run_end = time[length(time) - 1] + 10.2e-6
+delete all
+if run_end lt 29.9e-6
+  stop when time > $&run_end
+  resume
+  delete all
 end
-let rf_peak_min_mv = 1e3 * const.rf_peak_min
-let rf_peak_max_mv = 1e3 * const.rf_peak_max
 let source_peak_mv = 1e3 * const.rf_amp
-print rf_peak_min_mv rf_peak_max_mv source_peak_mv
-if (rf_peak_min_mv lt 346.5) or (rf_peak_max_mv gt 350)
-  echo Error: the RF peak at the pump input left 346.5 to 350 mV during the run
-end
+print source_peak_mv
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat v(store) v(vload) v(xdut.out) v(xdut.hystb)
+wrdata top.dat v(store) v(vload) v(xdut.out) v(xdut.hystb) v(rf)
 destroy $curplot
+
+* Return the source's loop and the ladder's start to their defaults, which
+* the persistence check's runs from STORE = 0 expect
 alterparam agc_on = 0
+foreach name lad0 lad1 lad2 lad3 lad4 lad5 lad6 lad7 lad8
+  alterparam $name = 0
+end
 
 .include ctl/persist.ctl
 .endc

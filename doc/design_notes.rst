@@ -7,30 +7,87 @@ and its fix. Circuit failures come first, then bench failures.
 Rectifier
 ---------
 
-Diodes sized for slow_cold do not fit
-   At ss and 0 C a quasi-diode needs about 45 mm of width for a mean drop of
-   0.205 V at 1 uA. With about 1.1 fF/um on the P node, the coupling caps
-   would need about 1 nF a stage, some 3 mm2 of MIM. Within the planned
-   0.3 mm2 the best trade is 1.5 mm a diode, and the slow_cold output misses
-   the specification by far. This stays open in ``signoff/pending``.
+Diodes sized for slow_cold did not fit
+   At ss and 0 C a quasi-diode with L = 0.13 um and every well on its cathode
+   needed about 45 mm of width for a mean drop of 0.205 V at 1 uA, some 3 mm2
+   of MIM for the coupling caps. Within 0.3 mm2 the first cut's 1.5 mm diodes
+   left slow_cold below 0.24 V. Two changes fixed it with the same width: L =
+   0.3 um, where the halo leaves the lowest threshold at ss and 0 C, and the
+   second well on the output of the stage two below instead of the stage's
+   input. The slow_cold output is now 1.39 V on the extracted core.
 
 Hold caps too small
    With 10 pF hold caps the hold nodes swung in phase with RF through the
-   diodes' capacitance, which cost about 0.3 V at typ. The hold caps now equal
-   the 44.8 pF coupling caps.
+   diodes' capacitance, which cost about 0.3 V at typ. The hold caps were
+   raised to the coupling caps' 44.8 pF, and later cut to 22 pF (below).
+
+MIM area over the kit's recommendation
+   Six coupling and six hold plates a stage gave the drawn core 298200 um2 of
+   MIM, over the recommended total per chip of 174800 um2, and the kit's DRC
+   flagged every plate (MIM.gR). Four coupling and three hold plates bring it
+   to 173950 um2. On scratch schematic copies at slow_cold the output dropped
+   by under 10 mV.
+
+Stage 1's first well below VSS
+   With its well on its cathode P, stage 1's first diode pulls its well about
+   0.2 V below VSS on each negative half-cycle. With the vertical PNPs in the
+   run, that stage drew 5.7 uA from the substrate at fast_hot. Its well now
+   sits on VSS, which stops it and costs about 6 mV at slow_cold.
+
+Extracted core too slow to simulate
+   Magic extracts each of a diode's 150 fingers as its own device, and a short
+   transient ran about 100 times slower than the schematic. The extraction is
+   simulated with each diode's fingers merged into one device
+   (``scripts/merge_fingers.py``, run by ``make layout``), and every parasitic
+   capacitor is kept.
+
+Well junctions missing from the extraction
+   Magic's IHP extraction holds no n-well to substrate capacitance, so about
+   144 fF of well junction on each well node (the kit's ddnwpsub diode for the
+   drawn 1552 um2 well) is not simulated on the extracted core. It stays
+   listed in ``signoff/pending``.
 
 Well on the cathode too weak at typ
    With every well on its cathode the typ output reached only 1.03 V. The
-   second diode of each stage now has its well on the stage's input node, one
-   stage step lower, which lifts typ to the 1.4 V clamp and keeps qd_eta met.
+   second diode of each stage first had its well on the stage's input node,
+   one stage step lower, and now on the output of the stage two below.
 
 MIM plate size
-   One cap_cmim plate may not exceed 5625 um2 (MIM.g), so each 44.8 pF
-   capacitor is six plates.
+   One cap_cmim plate may not exceed 5625 um2 (MIM.g), so each capacitor is a
+   column of 7.5 pF plates of 70 x 71 um.
 
 Match script at high Q
    The quadratic for the series branch lost precision at very high Q and found
    no match. It is now solved for the inductor's reactance.
+
+Match taken from an unsettled pump
+   The match script accepted any impedance run, even one whose output was still
+   moving. It now stops with an error and writes nothing when the mean output of
+   the last 200 cycles differs from that of the 200 before by more than 1 mV/us.
+   Started from equal shares of 1.36 V, the revised pump still fell at 1.2 mV/us
+   after 3600 cycles, because its settled ladder lies below equal shares; it is
+   now started at 1.25 V and rises into the bench shunt.
+
+Two roots that both match
+   For a nearly shorted inductive load both roots of the series branch present
+   50 ohm. The script takes the smaller inductor, because its series resistance
+   is the only loss of an exact match.
+
+Match detuned by the schematic's loads
+   The Q = 30 match is sharp, so removing the estimated 1.2 pF of wiring from
+   the pump input doubled the source needed for 350 mV peak. The match is now
+   computed from the extracted core (``make match`` runs ``make layout`` first).
+
+Rectifier layout
+----------------
+
+Via arrays too dense
+   Via1 to Via4 arrays of more than three rows and columns need 0.29 um of
+   space (V2.b1 and its kin), not 0.22 um. The stacks now use 0.30 um.
+
+Notches at ring corners
+   Tap rings drawn as four inset Metal1 sides left 0.1 um notches at the
+   corners (M1.b). Each ring layer is now drawn as one frame.
 
 Wake-up divider
 ---------------
@@ -99,8 +156,24 @@ Ramp-rate offset
    capacitor from STORE to the loop reduces it to about 5 mV; a thin-oxide one
    shifted VREF by 11 mV at fast_hot through tunnelling.
 
+Ramp compensation in depletion
+   At ss and 0 C the hv PMOS gate capacitor from STORE to D2 stayed in
+   depletion and gave 5.5 fF against the 8 fF that the mirror gate's
+   capacitance needs. VREF ran 4.55 mV high at STORE = 0.80 V on the 100 us
+   ramp, and ref_startup read 0.811 V at slow_cold. A 2.3 x 2.3 um MIM
+   capacitor (8.3 fF at typ, 9.1 fF at wcs, 7.5 fF at bcs) replaces it, and
+   ref_startup is 0.745 V at slow_cold.
+
 Comparator and load switch
 --------------------------
+
+READY hold invisible to load_off
+   With the comparator's READY hold removed, OUT rose to 0.51 V on the
+   slow_cold ramp, but the header cannot conduct at the STORE level where
+   READY rises there, so VLOAD stayed at 1.9 mV and load_off still passed.
+   The ramp bench now prints the highest OUT, and the row ramp_out holds it
+   at 0.1 V or below (38 to 56 mV in normal operation, all of it below
+   STORE = 0.35 V).
 
 Comparator sink current
    Drain-induced barrier lowering gave the second stage's sink 45 nA in the
@@ -196,3 +269,57 @@ Sweeps that ran every mismatch sample
    A first ``signoff sim`` sweep of the 16 trim codes also ran the 50 mismatch
    samples of the mismatch rows at each code. The sweep targets now pass
    ``--samples 0``.
+
+Loop gain taken at a transient operating point
+   The fixed nodeset of the refloop bench (mirror gate 0.40 V below STORE)
+   never gave a direct solution. The operating point came from source
+   stepping, and at slow_cold the AC analysis's own operating point came from
+   ngspice's 10 us transient fallback, which is not a DC solution, so the loop
+   gain read 0.286 instead of 0.345. At ss, 0 C and STORE = 1.4 V no operating
+   point was found at all. The bench now starts the reference on a STORE ramp
+   and sets the nodesets of the reference's nodes in all three copies from the
+   end of that run, and it converges directly at every corner and crossing.
+
+Release edge at slow_cold
+   After the MIM capacitor replaced the gate capacitor, the on bench at
+   slow_cold stopped on the release edge ('timestep too small' at 403.5 us),
+   and one of 50 thr samples did the same. A gmin of 10 pS in the ramp, thr,
+   on and top benches lets Newton through, and no printed figure moved. An
+   ideal capacitor or 1 kOhm in series with the MIM also passed, a kit rppd
+   in series did not, and the cause is not known.
+
+Trim trials started above 0.6 V
+   Trim trials started at 0.85 or 0.90 V sometimes found their start state
+   only by source stepping. Their release then read 1.2 to 11 mV off, and one
+   stopped on the release edge. Narrow trials (thr and top) therefore start at
+   0.6 V, rise fast to 0.85 V and then at 1 mV/us to 1.15 V.
+
+Rectifier figure set by the time step
+   At 40 points a cycle gear's damping in the Q = 30 match and in the diodes'
+   short conduction peaks moved the pump's settled output by tenths of a volt
+   at slow_cold. The rect bench runs at 160 points a cycle and its step is
+   checked by halving at every corner.
+
+Settling search that never settled
+   Passes restarted from a scaled ladder profile bounced around the settled
+   level at slow_cold. The ladder's shape relaxes over tens of microseconds,
+   the RF peak at a fixed source moved by several percent with the pump's
+   state, and near the bench shunt's knee the drift is far from linear in
+   the level. The bench now holds the pump input's fundamental with a slow
+   loop at the source, continues from a pass's end while more than two nodes
+   still fall, and brackets the settled level between rising and falling
+   passes.
+
+Calibration at another step than the run
+   The top bench's calibration runs took the netlist's truncation tolerance
+   of 1 after each reset, and so twice the points a cycle of the main run,
+   whose peak then read 1 % lower. The calibration now sets the RF runs'
+   tolerance after each reset.
+
+Probes through an extracted cell
+   Once rect_core was simulated from its extraction, the wake benches' probes
+   of the pump's P nodes (xdut.xrect.xs1.p) named nets that no longer existed,
+   because the extracted cell is flat. The P nodes are now ports of
+   pump_stage with the names P1 to P5 in rect_core, which the schematic and
+   the extraction share.
+

@@ -3,7 +3,9 @@ Design review
 
 The architecture plan was reviewed before design work by reviewers who worked
 concrete cases through it by hand, without simulation. A second reading of the
-plan and the specification added the cases R2-1 and R2-2. Each finding below
+plan and the specification added the cases R2-1 and R2-2. The first cut was
+then read as a design review (findings FC1 to FC12), and the revised plan once
+more (PR1 to PR6); both tables follow the first. Each finding below
 names the case that fails, how serious it is, what the design does about it,
 and the test or run that covers it. Where that test is not built yet, the
 table says so.
@@ -46,10 +48,11 @@ table says so.
      - Diodes sized towards slow_cold within the area and parasitic limits,
        coupling caps at least 20 times the P node parasitics, a bench shunt
        at 1.4 V, pump leakage carried in the quiescent budget.
-     - Row rect_out at every corner (schematic until the core is drawn) and
-       the recorded ``rect`` runs with their CPU time. The finding holds: the
-       slow_cold output is below 0.24 V and stays open in
-       ``signoff/pending``. Row quiescent at typ is met (154 nA).
+     - Row rect_out at every corner on the extracted core, and the recorded
+       ``rect`` runs with their CPU time. The first cut's slow_cold output
+       was below 0.24 V; FC1 below gives the fix. Row quiescent at typ.
+       The MIM now stays under the kit's recommended total per chip, so the
+       coupling caps are 30 pF, about ten times the P node's load.
    * - DR4
      - Trim segments next to VSS make the release level hyperbolic in the
        code, with steps from 45 to 12 mV.
@@ -65,8 +68,8 @@ table says so.
      - READY low forces the comparator's decision and its hysteresis state
        to "below threshold".
      - Row load_off, and the recorded ``ramp`` run at slow_cold with code 0
-       (VLOAD below 0.05 mV). The planted fault that drops the READY hold is
-       not built yet.
+       (VLOAD below 0.05 mV). The planted fault that drops the READY hold
+       fails the row ramp_out (FC5).
    * - DR6
      - Each ngspice reset parses the netlist again. If the mismatch draws
        are not repeated, the trim at 35 C and the measurement see different
@@ -101,8 +104,7 @@ table says so.
      - top starts 5 mV below release, the RF step is chosen by a halving
        check, and the CPU time of rect and top is recorded.
      - CI prints its own time, and ``doc/runs.rst`` records the CPU time of
-       rect and top. The top bench takes about 1300 s a corner, over its
-       budget (``signoff/pending``, top_cpu).
+       rect and top (FC10).
    * - DR10
      - The plan's -20 dBm sensitivity rested on a 0.2 pF pump input, while
        the pump input is tens of pF.
@@ -119,10 +121,9 @@ table says so.
        settled level so that the figure can only err low, accepts RF peaks
        only from 346.5 to 350 mV (247.5 to 250 mV for rect_low), and prints
        the output only once it rises at less than 1 mV/us.
-     - Rows rect_out and rect_out_250 at every corner. The drift gate no
-       longer hides a falling output, but at slow_cold the bench's time step
-       still makes the figure read high, which stays open
-       (``signoff/pending``, rect_step_check).
+     - Rows rect_out and rect_out_250 at every corner. The bench also
+       requires every ladder node to end a pass above its start, and its
+       step is checked by halving at every corner (FC8).
    * - R2-2
      - Where the 1.4 V bench shunt conducts, model and transistors both read
        1.4 V, so model.err_pct compares the shunt with itself.
@@ -130,4 +131,155 @@ table says so.
      - Where the shunt conducts, the model bench must compare the delivered
        currents at 1.4 V and turn the difference into output voltage through
        the extracted core's output resistance.
-     - Not built yet: the model bench comes with the model.
+     - Not built yet: the model bench comes with the model (PR3).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review: its netlists, benches and
+waveforms, a whole CI run on a clean clone, short bench runs at single
+corners, a study of the quasi-diode at ss and 0 C, and the tests, scripts and
+documents with 30 mutations of the scripts. The revised plan was then read
+once more against the specification, by hand (PR1 to PR6). Figures below are
+from the runs that ``doc/runs.rst`` records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC1
+     - rect_out at slow_cold reads below 0.24 V against 1.2 V. With every
+       well on its cathode a diode needs about 45 mm.
+     - serious
+     - Diodes at L = 0.3 um, the second well on the output of the stage two
+       below, the same 1.5 mm.
+     - Row rect_out at every corner on the extracted core: @RECT_SC@ at
+       slow_cold.
+   * - FC2
+     - A forward-biased well turns on the vertical PNP (p+, n-well,
+       substrate), which the MOS model lacks.
+     - serious
+     - The kit's pnpMPA under each p+ region of every diode as bench parts in
+       the qd bench, and in recorded rect and iq runs at fast_hot with the
+       whole pump (``make run-pnp``).
+     - qd prints i_sub_na and i_well_na. The recorded runs: @PNP_RECT@.
+   * - FC3
+     - qd set its ladder at the corner's vdd (0.8 V at slow_cold) and took
+       eta from the anode current alone.
+     - serious
+     - Ladder at 1.2 V and at 1.4 V whatever the corner, each well on the
+       node that the pump uses, eta the worse of the anode and the cathode.
+     - Row qd_eta at every corner: @QD_WORST@ at worst.
+   * - FC4
+     - top started 5 mV below a release level taken on a 1 mV/us ramp, which
+       includes the divider's lag, so it released at slow_cold even with RF
+       off, and main could not fail.
+     - serious
+     - STORE starts 5 mV below the static release level, found on a
+       0.1 mV/us ramp, and an RF-off control run from the same start must
+       not release.
+     - Row main at every corner, and the control run inside top.
+   * - FC5
+     - With the READY hold dropped, OUT rose to 0.51 V at slow_cold, but the
+       header cannot conduct there, so load_off did not fail.
+     - serious
+     - ramp prints the highest OUT, held at 0.1 V or below by the row
+       ramp_out of the project's own.
+     - Row ramp_out at every corner (38 to 56 mV), and the planted fault
+       ``ready_hold`` fails it at every corner.
+   * - FC6
+     - ref_startup read 0.811 V at slow_cold: the hv PMOS gate capacitor of
+       the ramp compensation stays in depletion at ss and 0 C.
+     - serious
+     - A 2.3 x 2.3 um cap_cmim from STORE.
+     - Row ref_startup at every corner (0.745 V at slow_cold) and at both
+       passive crossings (0.595 and 0.675 V).
+   * - FC7
+     - With RF off at fast_hot STORE loses more than the core's 1 uA, and no
+       row saw it.
+     - serious
+     - iq printed at fast_hot under the stretch row iq_hot, and the iq bench
+       prints the hold-up time.
+     - Row iq_hot: @IQ_HOT@; hold-up @HOLD@.
+   * - FC8
+     - The rect bench's 40 points a cycle were shown at typ only, and at
+       slow_cold the step decided the figure.
+     - serious
+     - 160 points a cycle, the ladder started from its settled profile in
+       passes, the source held by a slow loop.
+     - One halving run at each corner (``make run-rect-halving``):
+       @HALVING@.
+   * - FC9
+     - refloop found no operating point at ss, 0 C and STORE 1.4 V.
+     - minor
+     - The nodesets come from a start-up run at the same corner.
+     - The crossing run at ss, 0 C, 1.4 V (0.347).
+   * - FC10
+     - top took 1396 s of CPU at typ, and CI's CPU total had to fit a 2-core
+       machine within 120 minutes.
+     - minor
+     - top runs at 30 points a cycle with a loose truncation tolerance and
+       ends 10.2 us after release; thr's trim trials sweep a narrow window.
+     - ``.ci/run`` prints its CPU time; top's CPU time at each corner is in
+       ``doc/runs.rst``. @TOP_CPU@
+   * - FC11
+     - Six of thirty script mutations went uncaught; several figures named no
+       run; a datasheet sentence was fixed text; three cells lacked the size
+       reasons that the README claims.
+     - minor
+     - Tests added for each escaped mutation, views taken from each figure,
+       runs named in the documents, size reasons in wake_div, load_switch and
+       pump_stage.
+     - pytest in CI.
+   * - FC12
+     - The pump input is about 10 pF, so a Q = 30 match loses over 10 dB and
+       the sensitivity lies far from published CMOS harvesters.
+     - minor
+     - Inherent to a 350 mV pump that holds 1.2 V at ss and 0 C; stated with
+       its run.
+     - The rect bench's source power: @PAV@.
+   * - PR1
+     - The deeper well bias raises the pump's RF-off leakage at typ, which
+       could push quiescent past 250 nA.
+     - serious
+     - The core alone was measured first: @CORE_LEAK@ at 1.2 V, RF off, typ.
+     - Row quiescent at typ: @IQ_TYP@.
+   * - PR2
+     - The cathode junction of the second diode sits two stage steps above
+       its well, so a PNP on the anode alone misses its substrate current.
+     - serious
+     - A pnpMPA under the anode and under the cathode of every diode.
+     - qd.i_sub_na and the recorded fast_hot runs.
+   * - PR3
+     - A two-terminal Dickson model has no well or substrate path, and where
+       the shunt clamps both outputs a voltage comparison reads 0 %.
+     - serious
+     - Per-stage loss currents in the model, delivered currents compared
+       where the shunt conducts.
+     - Not built yet: the model comes with its own work (listed in
+       ``signoff/pending``).
+   * - PR4
+     - main counts one release even when the pump cannot carry the core.
+     - serious
+     - top prints STORE's mean slope over the last microsecond with the core
+       on, held at zero or above by the row main_slope.
+     - Row main_slope at every corner: @SLOPE@.
+   * - PR5
+     - The bench allowances added up to about 211 CPU minutes against the
+       150-minute cap.
+     - serious
+     - Narrow trim trials in thr and top, top ended after release, RF runs
+       started from a settled ladder.
+     - ``.ci/run`` prints the whole run's CPU time: @CI_CPU@.
+   * - PR6
+     - The plan dropped the measurement of two kit rules that the
+       specification asks for.
+     - serious
+     - ``scripts/rule_margins.py`` measures the LU.b tie distance and the
+       wide-line spaces of the drawn core; signoff's DRC stays the gate.
+     - ``make rule-margins`` and its tests on drawn cases.

@@ -12,6 +12,10 @@ class MeasureError(Exception):
     """The waveform file is missing or garbled."""
 
 
+class InvalidRun(Exception):
+    """The bench did not hold a condition that its figures rest on."""
+
+
 class NoEvent(Exception):
     """The circuit never did what the figure measures, so the figure is not printed."""
 
@@ -137,6 +141,42 @@ def on_throughout(time, vload, store, start, share=0.5):
         raise NoEvent(f"the core is off at {start * 1e6:.3f} us, where the last microsecond begins")
 
 
+def peak_excursions(time, signal):
+    """Each local crest of |signal|, its height taken from a parabola through it and its neighbours.
+
+    A sampled sine at 20 points a cycle misses its crest by up to 1.2 %, which the
+    parabola brings below 0.01 %.
+    """
+    size = np.abs(np.asarray(signal, float))
+    inner = np.nonzero((size[1:-1] >= size[:-2]) & (size[1:-1] > size[2:]))[0] + 1
+    if not len(inner):
+        return time[:0], size[:0]
+    before, after = time[inner - 1] - time[inner], time[inner + 1] - time[inner]
+    rise, fall = size[inner - 1] - size[inner], size[inner + 1] - size[inner]
+    curve = (fall / after - rise / before) / (after - before)
+    slope = fall / after - curve * after
+    bent = curve < 0
+    safe = np.where(bent, curve, -1.0)
+    crest = np.where(bent, size[inner] - slope ** 2 / (4 * safe), size[inner])
+    return time[inner], np.maximum(crest, size[inner])
+
+
+def window_peaks(time, signal, start, width):
+    """Largest refined excursion of each whole window of the run from start on."""
+    crest_time, crest = peak_excursions(time, signal)
+    peaks = []
+    begin = start
+    while begin + width <= time[-1] + 1e-12:
+        chosen = crest[(crest_time >= begin) & (crest_time < begin + width)]
+        if not len(chosen):
+            raise MeasureError(f"no RF crest between {begin * 1e6:.3f} and {(begin + width) * 1e6:.3f} us")
+        peaks.append(float(np.max(chosen)))
+        begin += width
+    if not peaks:
+        raise MeasureError("the run is shorter than one RF window")
+    return peaks
+
+
 def low_at_start(table, names, fraction=0.1):
     """Fail unless each named node starts below fraction x STORE."""
     store = column(table, "v(store)")[0]
@@ -163,9 +203,24 @@ def on(table):
     yield "v_drop", gap_after(time, store, vload, released)
 
 
+RF_WINDOW_MV = (346.5, 350.0)
+RF_FROM = 1e-6
+
+
 def top(table):
     low_at_start(table, ["v(xdut.out)", "v(vload)"])
     time, store, vload = column(table, "time"), column(table, "v(store)"), column(table, "v(vload)")
+
+    # Hold the pump input's peak in its window in every microsecond once the
+    # match has rung up and the source's loop has taken hold
+    peaks = window_peaks(time, column(table, "v(rf)"), RF_FROM, 1e-6)
+    low, high = 1e3 * min(peaks), 1e3 * max(peaks)
+    yield "rf_peak_min_mv", low
+    yield "rf_peak_max_mv", high
+    if low < RF_WINDOW_MV[0] or high > RF_WINDOW_MV[1]:
+        raise InvalidRun(f"the RF peak at the pump input ran from {low:.2f} to {high:.2f} mV, "
+                         f"outside {RF_WINDOW_MV[0]} to {RF_WINDOW_MV[1]} mV")
+
     yield "releases", switch_on_events(time, vload, store)
     released = first_release(time, column(table, "v(xdut.out)"), column(table, "v(xdut.hystb)"))
     yield "t_release_us", released * 1e6
@@ -191,7 +246,7 @@ def main(argv):
             if not math.isfinite(value):
                 raise MeasureError(f"{key} is not finite")
             print(f"{key} = {value:.6g}")
-    except MeasureError as error:
+    except (MeasureError, InvalidRun) as error:
         print(f"measure.py {name} failed: {error}", file=sys.stderr)
         return 1
     except NoEvent as error:

@@ -47,15 +47,15 @@ def add_pnps(stage):
 def sense_bench(rect_inc):
     """The rect bench's include, printing each stage's substrate current in every pass."""
     anchor = "  meas tran current_now avg i(vsense) from=$&t_late to=$&segment\n"
-    if anchor not in rect_inc or "save v(open)" not in rect_inc:
+    if anchor not in rect_inc or "save v(rf_open)" not in rect_inc:
         raise VariantError("benches/rect.inc has changed; the substrate probes have no anchor")
     probes = "".join(f"  meas tran sub{k} avg i(v.xdut.xs{k}.vsub) from=$&t_late to=$&segment\n"
                      for k in range(1, 6))
     probes += "  echo substrate_a $&sub1 $&sub2 $&sub3 $&sub4 $&sub5\n"
     text = rect_inc.replace(anchor, anchor + probes)
     saved = " ".join(f"i(v.xdut.xs{k}.vsub)" for k in range(1, 6))
-    text = text.replace("save v(open)", f"save {saved} v(open)")
-    for name in ("board.inc", "match.inc", "ctl/rfcal.ctl", "ctl/rfscale.ctl"):
+    text = text.replace("save v(rf_open)", f"save {saved} v(rf_open)")
+    for name in ("board.inc", "match.inc", "rfsource.inc", "ctl/rfcal.ctl", "ctl/rfscale.ctl"):
         text = text.replace(f".include {name}", f".include ../../benches/{name}")
     return text
 

@@ -150,12 +150,18 @@ def test_ramp_without_out_fails(tmp_path):
     assert "out_max" not in done.stdout
 
 
+def rf_wave(time, peak=0.348, period=0.2e-6, phase=0.4):
+    """A stand-in for the carrier, slow enough for the tables' steps."""
+    return peak * np.sin(2 * np.pi * time / period + phase)
+
+
 def top_signals(out_start=0.0):
     time = np.linspace(0, 20e-6, 2001)
     store = 0.995 + np.minimum(time, 2e-6) * 2.5e3 - np.where(time > 2e-6, 0.09, 0.0)
     out = np.where(time > 2e-6, store, out_start)
     vload = np.where(time > 2e-6, store - 0.03 * np.minimum((time - 2e-6) / 1e-6, 1.0), 0.0)
-    return {"time": time, "v(store)": store, "v(xdut.out)": out, "v(xdut.hystb)": store - out, "v(vload)": vload}
+    return {"time": time, "v(store)": store, "v(xdut.out)": out, "v(xdut.hystb)": store - out, "v(vload)": vload,
+            "v(rf)": rf_wave(time)}
 
 
 def test_top_figures(tmp_path):
@@ -202,6 +208,7 @@ def slope_signals(slope_mv_per_us, core_off_at=None):
     signals = {"time": time, "v(store)": store, "v(xdut.out)": np.where(time > 2e-6, store, 0.0)}
     signals["v(xdut.hystb)"] = store - signals["v(xdut.out)"]
     signals["v(vload)"] = np.where(time > 2e-6, store - 0.001, 0.0)
+    signals["v(rf)"] = rf_wave(time)
     if core_off_at is not None:
         signals["v(vload)"] = np.where(time > core_off_at, 0.0, signals["v(vload)"])
     return signals
@@ -251,6 +258,62 @@ def test_top_without_vload_fails(tmp_path):
     assert done.returncode == 1
     assert "no vector v(vload)" in done.stderr
     assert "store_slope = " not in done.stdout
+
+
+# RF peak at the pump input
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.77, 2.1])
+def test_crest_is_refined_from_twenty_points_a_cycle(phase):
+    time = np.arange(0, 2e-6, 1 / 915e6 / 20)
+    wave = 0.01 + 0.348 * np.sin(2 * np.pi * 915e6 * time + phase)
+    assert measure.window_peaks(time, wave, 0.2186e-6, 1e-6) == pytest.approx([0.358], rel=2e-4)
+    assert measure.window_peaks(time, 0.5 * wave, 0.2186e-6, 1e-6) == pytest.approx([0.179], rel=2e-4)
+
+
+def test_crest_takes_the_negative_excursion_too():
+    time = np.arange(0, 2e-6, 1 / 915e6 / 20)
+    wave = -0.02 + 0.348 * np.sin(2 * np.pi * 915e6 * time + 0.5)
+    assert measure.window_peaks(time, wave, 0.2186e-6, 1e-6) == pytest.approx([0.368], rel=2e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.347, 0.349), (0.349, 0.347)])
+def test_each_window_keeps_its_own_largest_crest(first, second):
+    time = np.arange(0, 2.3e-6, 1 / 915e6 / 20)
+    size = np.where(time < 1.2186e-6, first, second)
+    peaks = measure.window_peaks(time, size * np.sin(2 * np.pi * 915e6 * time + 0.3), 0.2186e-6, 1e-6)
+    assert peaks == pytest.approx([first, second], rel=2e-4)
+
+
+def test_window_without_a_crest_fails():
+    time = np.linspace(0, 3e-6, 301)
+    with pytest.raises(measure.MeasureError, match="no RF crest"):
+        measure.window_peaks(time, np.linspace(0, 1, 301), 0.2186e-6, 1e-6)
+
+
+def test_top_prints_the_peak_range(tmp_path):
+    done = run_script("top", write_table(tmp_path / "top.dat", top_signals()).parent)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["rf_peak_min_mv"]) == pytest.approx(348.0, abs=0.1)
+    assert float(figures["rf_peak_max_mv"]) == pytest.approx(348.0, abs=0.1)
+
+
+@pytest.mark.parametrize("peak", [0.345, 0.352])
+def test_top_fails_when_the_peak_leaves_its_window(tmp_path, peak):
+    signals = top_signals()
+    signals["v(rf)"] = np.where((signals["time"] > 5e-6) & (signals["time"] < 6.5e-6), rf_wave(signals["time"], peak),
+                                signals["v(rf)"])
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 1
+    assert "outside 346.5 to 350.0 mV" in done.stderr
+    assert "releases" not in done.stdout
+
+
+def test_top_without_rf_fails(tmp_path):
+    signals = top_signals()
+    del signals["v(rf)"]
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 1
+    assert "no vector v(rf)" in done.stderr
 
 
 # broken input must fail
