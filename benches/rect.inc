@@ -146,9 +146,10 @@ while pass lt max_passes
   end
 
   * Learn STORE's settling time constant from two passes at nearly the same
-  * peak. Where STORE moves faster than 5 mV/us, aim the next start at the
-  * level where the drift would stop, at most 10 mV away, because the
-  * ladder's shape lags a larger move. Slower, STORE sits on the bench
+  * peak. Where STORE moves faster than 5 mV/us, or rises faster than
+  * 2 mV/us with the whole ladder, aim the next start at the level where the
+  * drift would stop, at most 10 mV away, because the ladder's shape lags a
+  * larger move. Slower, STORE sits on the bench
   * shunt's knee, where its drift is far from linear in the level, and the
   * next pass continues from this one's end. Either way the start lies
   * 0.5 mV below, and 1 mV lower again for each ladder node that fell, but a
@@ -172,7 +173,11 @@ while pass lt max_passes
     let margin = 0
   end
   let level = late - margin
-  if near_peak and (abs(drift) gt 5)
+  let far = abs(drift) gt 5
+  if (drift gt 2) and (falling eq 0)
+    let far = 1
+  end
+  if near_peak and far
     let move = drift * tau_us / 1e3
     if move gt 0.01
       let move = 0.01

@@ -145,16 +145,46 @@ alterparam agc_target = $&agc_target
 reset
 option trtol=$&rf_trtol
 
-* Run until 10.2 us after OUT rises, or 30 us. The release comes 4 us in at
-* typ and 14 us in at slow_cold, where STORE rises at only 0.7 mV/us.
-stop when v(xdut.out) > 0.5
-tran $&rf_step 30u 0 $&rf_step
-let run_end = time[length(time) - 1] + 10.2e-6
-delete all
-if run_end lt 29.9e-6
-  stop when time > $&run_end
-  resume
+* Run until 10.2 us after OUT rises, or 50 us. The release comes 2 us in at
+* fast_hot, 4 us in at typ and near 35 us in at slow_cold, where STORE rises
+* at only 0.6 mV/us and the nanoamp comparator, settled 5 mV below its
+* static level, needs about 18 mV of STORE above it on such a ramp. The
+* run stops every microsecond, and the loop's target is moved by the error
+* of the largest crest of that microsecond, because the crest's share of the
+* fundamental changes as STORE rises (by 0.5 % over the run at fast_hot).
+let t_next = 1e-6
+let run_end = 50e-6
+stop when time > $&t_next
+tran $&rf_step 50u 0 $&rf_step
+let running = 1
+while running gt 0
+  let now = time[length(time) - 1]
   delete all
+  if (run_end gt 49.9e-6) and (vecmax(v(xdut.out)) gt 0.5)
+    let run_end = now + 10.2e-6
+  end
+  if (now ge run_end - 1e-12) or (now ge 49.99e-6)
+    let running = 0
+  else
+    let rf_wave = abs(v(rf)) * (time ge now - 1e-6)
+    let rf_last = length(rf_wave) - 1
+    let rf_before = rf_wave[0,$&rf_last - 2]
+    let rf_middle = rf_wave[1,$&rf_last - 1]
+    let rf_after = rf_wave[2,$&rf_last]
+    let rf_crest = (rf_middle ge rf_before) * (rf_middle gt rf_after)
+    let rf_curve = rf_before - 2 * rf_middle + rf_after - (1 - rf_crest)
+    let rf_refined = rf_middle - rf_crest * (rf_before - rf_after) ^ 2 / (8 * rf_curve)
+    let crest = vecmax(rf_refined)
+    let target_now = const.agc_target * const.rf_target / crest
+    let const.agc_target = target_now
+    alter vrf_target dc = $&target_now
+    let t_next = now + 1e-6
+    if t_next gt run_end
+      let t_next = run_end
+    end
+    stop when time > $&t_next
+    resume
+  end
 end
 let source_peak_mv = 1e3 * const.rf_amp
 print source_peak_mv

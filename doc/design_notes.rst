@@ -32,7 +32,10 @@ Stage 1's first well below VSS
    With its well on its cathode P, stage 1's first diode pulls its well about
    0.2 V below VSS on each negative half-cycle. With the vertical PNPs in the
    run, that stage drew 5.7 uA from the substrate at fast_hot. Its well now
-   sits on VSS, which stops it and costs about 6 mV at slow_cold.
+   sits on VSS, which stops it and costs about 6 mV at slow_cold. With RF off
+   the stage's P node then rests 0.34 V above its well at fast_hot and 1.4 V,
+   and the core's leakage there rose from 2.15 to 3.70 uA (46 nA at typ), so
+   the hold-up time at fast_hot fell from 305 to 237 us.
 
 Extracted core too slow to simulate
    Magic extracts each of a diode's 150 fingers as its own device, and a short

@@ -1,9 +1,100 @@
 Recorded runs
 =============
 
-These runs are made outside CI and recorded here, misses included. Every
-figure is from the schematic. Each run names its command, its corner and the
-date it was made (UTC). The make targets are in the ``Makefile``.
+These runs are made outside CI and recorded here, misses included. Each run
+names its command, its corner, the date it was made (UTC) and whether its
+figures come from the schematic or the extracted core. The make targets are in
+the ``Makefile``. The runs of the revised pump and drawn core come first; the
+first cut's runs follow, kept for the record.
+
+Rectifier on the extracted core
+-------------------------------
+
+``signoff sim signoff/skov_harvest.toml rect --corner CORNER`` (the target
+``make run-rect``), 2026-12-25 between 07:05 and 07:20, extracted core with
+its fingers merged, 160 points a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vout
+     - current delivered
+     - RF peak
+     - available source power
+     - passes
+     - CPU time
+   * - typ
+     - 1.3923 V
+     - 1.38 uA
+     - 347.5 mV
+     - -8.10 dBm
+     - 6
+     - 234 s
+   * - slow_cold
+     - 1.3866 V
+     - 1.11 uA
+     - 348.3 mV
+     - -6.90 dBm
+     - 11
+     - 331 s
+   * - fast_hot
+     - 1.3994 V
+     - 2.94 uA
+     - 347.5 mV
+     - -5.60 dBm
+     - 2
+     - 115 s
+
+The output at every corner sits on the knee of the 1.4 V bench shunt, which
+takes the current above 1 uA.
+
+Step check. ``make run-rect-halving`` (320 points a cycle), 2026-12-25
+between 07:20 and 07:45, extracted core: 1.3950 V at typ (407 s), 1.3930 V at
+slow_cold and 1.3995 V at fast_hot (203 s). Halving the step raised vout by
+2.8 mV at typ, 6.5 mV at slow_cold and 0.02 mV at fast_hot. At typ and
+slow_cold that is more than the 2 mV the plan allows, so the item stays open
+in ``signoff/pending`` (rect_step_check). The figure at 160 points errs low
+at both corners, so rect_out is not passed by the step.
+
+Quasi-diode with the vertical PNPs
+----------------------------------
+
+``signoff sim signoff/skov_harvest.toml qd --corner CORNER``, 2026-12-25 at
+05:50, schematic. Worst eta (ladder at 1.2 and 1.4 V, the worse of anode and
+cathode) is 96.2 % at typ, 97.0 % at slow_cold and 92.5 % at fast_hot. At
+rest, the largest substrate current of one diode is 0.18 uA at typ, 11 nA at
+slow_cold and 5.7 uA at fast_hot, from the second diodes of the upper stages,
+whose cathodes sit four taps above their wells in the 1.4 V ladder.
+
+``make run-pnp``, 2026-12-25 between 06:05 and 06:15, schematic with the
+kit's pnpMPA under every p+ region of the pump (``scripts/pnp_variant.py``):
+
+* rect at fast_hot: 1.257 V into 1 uA, so fast_hot still reaches 1.2 V with
+  the PNPs. The substrate currents of stages 1 to 5 were 0.001, 0.73, 2.29,
+  2.07 and 4.76 uA, 9.9 uA in all, against 2.9 uA delivered. The PNPs'
+  emitter capacitance duplicates the MOS junction capacitance, and the
+  schematic's match is detuned without the extracted wiring, so this figure is
+  pessimistic.
+* iq at fast_hot and 1.4 V: 6.29 uA into STORE with RF off (3.92 uA without
+  the PNPs, extracted), and a hold-up time of 196 us.
+
+Before stage 1's first well moved to VSS, the same rect run drew 5.7 uA out of
+the substrate in stage 1, whose well swung below VSS.
+
+Core leakage and quiescent current
+----------------------------------
+
+``signoff sim`` of a scratch bench holding the core alone at the corner's vdd
+with RF off, operating point, 2026-12-25 at 07:25, extracted core: 46 nA at
+typ and 1.2 V, 3.70 uA at fast_hot and 1.4 V (23.6 nA and 2.15 uA while stage
+1's first well sat on P).
+
+``signoff sim signoff/skov_harvest.toml iq --corner CORNER``, 2026-12-25 at
+07:20: 176.5 nA at typ and 1.2 V (limit 250 nA), 3.92 uA at fast_hot and
+1.4 V. The hold-up time, from the feed stopping at the corner's level with
+the core at 1 uA until the load disconnects, is 368 us at typ and 237 us at
+fast_hot.
 
 Rectifier at three corners
 --------------------------

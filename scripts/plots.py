@@ -29,7 +29,7 @@ def plot_top(path, output):
     axis.plot(time[::step], table["v(xdut.out)"][::step], label="OUT", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Whole macro from RF at 350 mV peak, typ, schematic")
+    axis.set_title("Whole macro from RF at 350 mV peak, typ, extracted core")
     axis.legend(loc="lower right")
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -62,10 +62,15 @@ def plot_trim(path, output):
     print(f"plots: wrote {output}")
 
 
-def main():
-    plot_top(BUILD / "skov_harvest.sim.top" / "spec" / "top" / "typ" / "top.dat", ROOT / "doc" / "top_typ.png")
-    plot_trim(BUILD / "skov_harvest.sim.thr" / "spec" / "values.csv", ROOT / "doc" / "trim_codes.png")
+def main(argv):
+    top = Path(argv[1]) if len(argv) > 1 else BUILD / "skov_harvest.sim.top" / "spec" / "top" / "typ" / "top.dat"
+    trim = Path(argv[2]) if len(argv) > 2 else BUILD / "skov_harvest.sim.thr" / "spec" / "values.csv"
+    plot_top(top, ROOT / "doc" / "top_typ.png")
+    if trim.is_file():
+        plot_trim(trim, ROOT / "doc" / "trim_codes.png")
+    else:
+        print(f"plots: {trim} does not exist, so doc/trim_codes.png is left as it is")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
