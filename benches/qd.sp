@@ -5,7 +5,7 @@
 * positions its second (well on the output of the stage two below, four taps
 * down, VSS for stages 1 and 2).
 * The ladder is set for STORE at 1.2 V and at 1.4 V whatever the corner's vdd,
-* because the pump holds its ladder there and not at the corner's level.
+* because the pump holds its ladder there, and at the corner's vdd as well.
 .param swing=0.1
 
 * Vertical PNP under each p+ region: the region's drawn area and perimeter as
@@ -64,12 +64,13 @@ Xp10 n10 n6 position
 
 Xl12 ladder level=1.2
 Xl14 ladder level=1.4
+Xlvdd ladder level={vdd}
 
 .control
 op
 
 * print eta, well and substrate currents for every position
-foreach ladder l12 l14
+foreach ladder l12 l14 lvdd
   foreach k 1 2 3 4 5 6 7 8 9 10
     let anode_forward = i(v.x{$ladder}.xp{$k}.xforward.vanode)
     let cathode_forward = i(v.x{$ladder}.xp{$k}.xforward.vcathode)

@@ -15,6 +15,9 @@
 .param ic0={0.1 * level} ic1={0.2 * level} ic2={0.3 * level} ic3={0.4 * level}
 .param ic4={0.5 * level} ic5={0.6 * level} ic6={0.7 * level} ic7={0.8 * level}
 .param ic8={0.9 * level} ic9={level}
+* The corner's vdd is the STORE level at which the other benches hold STORE,
+* so the pump must reach it at that corner
+.csparam corner_vdd={vdd}
 .csparam amp_start={rf_amp}
 .csparam level_start={level}
 .csparam max_passes={max_passes}
@@ -141,6 +144,9 @@ while pass lt max_passes
     echo rf_peak_mv = $&rf_peak_mv
     echo drift_mv_us = $&drift
     echo passes = $&pass
+    if vout lt corner_vdd
+      echo Error: the pump settles at $&vout V, below the corner's STORE level of $&corner_vdd V
+    end
     let accepted = 1
     break
   end

@@ -4,7 +4,7 @@
 * rf_level, which starts at rf_amp. With agc_on = 1 a slow loop holds the
 * fundamental at the pump input rf at agc_target from 0.3 us on, once the match
 * has rung up, so that the peak stays put while the pump's input follows its
-* state. A bench may move the target during a run (alter vrf_target). The loop's crossover is near 1.6 MHz, fast enough to hold the peak
+* state. The loop's crossover is near 1.6 MHz, fast enough to hold the peak
 * through the load's switch-on, and the demodulator's 20 ns filters pass
 * 0.4 % of the ripple at twice the carrier.
 .param agc_on=0 agc_target=0.35
@@ -12,9 +12,9 @@ Brf rf_open 0 V = V(rf_level) * sin(2 * pi * 915e6 * time)
 Crf_level rf_level 0 1p
 Rrf_level rf_level rf_set 1e15
 Vrf_set rf_set 0 {rf_amp}
-Vrf_target rf_target 0 dc {agc_target}
+Vrf_target rf_goal 0 dc {agc_target}
 Brf_loop 0 rf_level I = {agc_on} * 8e-6 * 0.5 * (1 + tanh((time - 0.3e-6) / 20e-9))
-+ * (V(rf_target) - sqrt(V(rf_i) * V(rf_i) + V(rf_q) * V(rf_q) + 1e-12))
++ * (V(rf_goal) - sqrt(V(rf_i) * V(rf_i) + V(rf_q) * V(rf_q) + 1e-12))
 Crf_i rf_i 0 1p
 Brf_i 0 rf_i I = 50e-6 * (2 * V(rf) * sin(2 * pi * 915e6 * time) - V(rf_i))
 Crf_q rf_q 0 1p

@@ -13,7 +13,7 @@
 .csparam source_peak = {match_source_peak}
 .csparam rf_points = {rf_points}
 .save v(rf) v(xdut.xrect.p1) v(xdut.xrect.n1) v(xdut.xrect.p2) v(xdut.xrect.n2) v(xdut.xrect.p3)
-.save v(xdut.xrect.n3) v(xdut.xrect.p4) v(xdut.xrect.n4) v(xdut.xrect.p5) v(rf_i) v(rf_q)
+.save v(xdut.xrect.n3) v(xdut.xrect.p4) v(xdut.xrect.n4) v(xdut.xrect.p5)
 
 .control
 set narrow_trim
@@ -73,7 +73,7 @@ let rf_amp = source_peak
 let rf_amp_last = 0
 let rf_peak_last = 0
 let rf_slope = 1
-let rf_demod = 1
+let rf_demod = 0
 let rf_fund = 0
 let rf_trtol = 40
 let rf_step = 1 / 915e6 / rf_points
@@ -129,19 +129,15 @@ reset
 option trtol=1
 tran 0.2u 15u 0 0.2u
 meas tran control_out max v(xdut.out)
-if control_out gt 0.5 * v(store)[0]
+let control_limit = 0.5 * v(store)[0]
+if control_out gt control_limit
   echo Error: the comparator released with RF off, so the start lies above the static release level
 end
 destroy $curplot
 
-* Whole circuit from the start state, the source's loop holding the
-* fundamental that the calibration found, scaled to the target peak. The
-* post script checks the peak in every microsecond.
+* Whole circuit from the start state with the calibrated source
 setplot const
 alterparam rf_amp = $&rf_amp
-alterparam agc_on = 1
-let agc_target = rf_fund * rf_target / rf_peak
-alterparam agc_target = $&agc_target
 reset
 option trtol=$&rf_trtol
 
@@ -149,35 +145,39 @@ option trtol=$&rf_trtol
 * fast_hot, 4 us in at typ and near 35 us in at slow_cold, where STORE rises
 * at only 0.6 mV/us and the nanoamp comparator, settled 5 mV below its
 * static level, needs about 18 mV of STORE above it on such a ramp. The
-* run stops every microsecond, and the loop's target is moved by the error
-* of the largest crest of that microsecond, because the crest's share of the
-* fundamental changes as STORE rises (by 0.5 % over the run at fast_hot).
+* run stops every microsecond, and the source is scaled by the error of that
+* microsecond's largest crest, because the pump's input follows STORE (the
+* crest drifted by 0.5 % over a run at fast_hot).
 let t_next = 1e-6
-let run_end = 50e-6
+let run_limit = 50e-6
+let run_end = run_limit
 stop when time > $&t_next
 tran $&rf_step 50u 0 $&rf_step
 let running = 1
 while running gt 0
   let now = time[length(time) - 1]
   delete all
-  if (run_end gt 49.9e-6) and (vecmax(v(xdut.out)) gt 0.5)
-    let run_end = now + 10.2e-6
+  let out_high = vecmax(v(xdut.out))
+  if (run_end ge run_limit) and (out_high gt 0.5)
+    let run_end = now + 10.2 * 1e-6
   end
-  if (now ge run_end - 1e-12) or (now ge 49.99e-6)
+  let margin = (run_end - now) * 1e12
+  if margin lt 1
     let running = 0
   else
-    let rf_wave = abs(v(rf)) * (time ge now - 1e-6)
+    let window_start = now - 1e-6
+    let rf_wave = abs(v(rf)) * (time ge window_start)
     let rf_last = length(rf_wave) - 1
-    let rf_before = rf_wave[0,$&rf_last - 2]
-    let rf_middle = rf_wave[1,$&rf_last - 1]
-    let rf_after = rf_wave[2,$&rf_last]
+    let rf_before = rf_wave[0,rf_last - 2]
+    let rf_middle = rf_wave[1,rf_last - 1]
+    let rf_after = rf_wave[2,rf_last]
     let rf_crest = (rf_middle ge rf_before) * (rf_middle gt rf_after)
     let rf_curve = rf_before - 2 * rf_middle + rf_after - (1 - rf_crest)
     let rf_refined = rf_middle - rf_crest * (rf_before - rf_after) ^ 2 / (8 * rf_curve)
     let crest = vecmax(rf_refined)
-    let target_now = const.agc_target * const.rf_target / crest
-    let const.agc_target = target_now
-    alter vrf_target dc = $&target_now
+    let amp_now = const.rf_amp * const.rf_target / crest
+    let const.rf_amp = amp_now
+    alter vrf_level dc = $&amp_now
     let t_next = now + 1e-6
     if t_next gt run_end
       let t_next = run_end
@@ -193,9 +193,8 @@ set wr_vecnames
 wrdata top.dat v(store) v(vload) v(xdut.out) v(xdut.hystb) v(rf)
 destroy $curplot
 
-* Return the source's loop and the ladder's start to their defaults, which
-* the persistence check's runs from STORE = 0 expect
-alterparam agc_on = 0
+* Return the ladder's start to its default, which the persistence check's
+* runs from STORE = 0 expect
 foreach name lad0 lad1 lad2 lad3 lad4 lad5 lad6 lad7 lad8
   alterparam $name = 0
 end

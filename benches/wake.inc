@@ -27,7 +27,11 @@ Xdut rf STORE VLOAD T0 T1 T2 T3 0 skov_harvest
 Rsource rf_open rf_feed 50
 Xmatch rf_feed rf 0 lmatch
 
-.include rfsource.inc
+
+* RF source at 915 MHz whose amplitude is the node rf_level, so that the top
+* bench can move it during a run (alter vrf_level)
+Vrf_level rf_level 0 dc {rf_amp}
+Brf rf_open 0 V = V(rf_level) * sin(2 * pi * 915e6 * time)
 
 * Start state of every run: the ladder at its share of STORE, the comparator's
 * first and second stage, its outputs and the load rail all at "below threshold".

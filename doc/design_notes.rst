@@ -313,6 +313,23 @@ Settling search that never settled
    still fall, and brackets the settled level between rising and falling
    passes.
 
+Control-language conditions that ngspice misread
+   ``if (a ge b) and (vecmax(v(node)) gt 0.5)`` was read as one vector name,
+   so top's run never ended early, and ``$&`` of an index above a million
+   printed six digits and cut vector slices short. Such values are now taken
+   into vectors first, and slices use the vector's name.
+
+Operating point lost to the source's loop
+   With a demodulating level loop at the RF source in every wake bench, the
+   operating point at slow_cold with STORE 5 mV below release failed gmin
+   stepping and came from source stepping, even with the loop's gain at zero.
+   That state held the comparator: it did not release on a 0.1 mV/us ramp
+   ending 10 mV above its static level, and the top bench did not release in
+   30 us. With either the loop or its demodulator removed the operating point
+   converged directly. The wake benches now drive RF from a plain source whose
+   amplitude is a node that top moves every microsecond (alter), and only the
+   rect bench keeps the loop.
+
 Calibration at another step than the run
    The top bench's calibration runs took the netlist's truncation tolerance
    of 1 after each reset, and so twice the points a cycle of the main run,

@@ -96,8 +96,87 @@ typ and 1.2 V, 3.70 uA at fast_hot and 1.4 V (23.6 nA and 2.15 uA while stage
 the core at 1 uA until the load disconnects, is 368 us at typ and 237 us at
 fast_hot.
 
-Rectifier at three corners
---------------------------
+Wake path after the corner findings
+-----------------------------------
+
+Schematic, 2026-12-25 between 04:04 and 05:43, each bench run on its own
+with ``signoff sim signoff/skov_harvest.toml BENCH --corner CORNER
+--samples 0``. CPU time is from /usr/bin/time.
+
+At typ: ramp 22.2 s (v_ref_ok 0.541 V, out_max 37.6 mV), thr 22.6 s
+(release 1.0003 V, hysteresis 164.3 mV, code 9), on 27.4 s (0.71 mV),
+refloop 3.2 s (0.344). At slow_cold ref_startup is 0.745 V (0.810 V before
+the MIM capacitor) and ref_loop is 0.346. At fast_hot ref_startup is
+0.577 V and ref_loop is 0.313.
+
+``signoff sim -j 1 signoff/skov_harvest.toml thr --corner slow_cold``
+(nominal and 50 mismatch samples): release 0.976 to 0.998 V, hysteresis
+167 to 186 mV, codes 3 to 8, 1087 s of CPU for 51 runs (21.3 s a run,
+28 s a run before the trim trials were narrowed).
+
+Planted fault 2 (``tests/faults/ready_hold.patch``) on a patched copy:
+out_max 0.388, 0.514 and 0.213 V at typ, slow_cold and fast_hot, so ramp_out
+fails at every corner, while load_off stays met.
+
+Crossings (``make run-crossings``, ``crossings/passives.toml`` for the
+passive corners, ``--at vdd=...`` for the supply ones): every row of the wake
+path is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ref_loop
+     - v_ref_ok
+     - out_max
+     - release / hysteresis
+     - v_drop
+   * - ss, 0 C, STORE 1.4 V
+     - 0.347
+     - 0.745 V
+     - 52.0 mV
+     - 0.987 V / 177 mV
+     - 1.06 mV
+   * - ff, 70 C, STORE 0.8 V
+     - 0.315
+     - 0.577 V
+     - 45.1 mV
+     - 1.059 V / 163 mV
+     - 0.50 mV
+   * - ff with wcs passives
+     - 0.285
+     - 0.595 V
+     - 45.0 mV
+     - 1.081 V / 171 mV
+     - 0.48 mV
+   * - ss with bcs passives
+     - 0.353
+     - 0.675 V
+     - 56.1 mV
+     - 0.999 V / 176 mV
+     - 1.02 mV
+
+The rectifier's own shortest bench, qd, sets its ladder at 1.2 and 1.4 V
+whatever the corner and holds no resistor or capacitor, so the supply and
+passive crossings do not move it. The rect bench at the passive crossings
+was not run.
+
+The comparator's delay at slow_cold
+-----------------------------------
+
+Scratch benches of the whole macro at slow_cold with code 5, RF off unless
+said, schematic wake path and extracted core, 2026-12-25 between 08:00 and
+08:10. On a 0.1 mV/us ramp from 0.968 V the comparator released at
+0.9799 V. On a 1 mV/us ramp from a start held at 0.975 V it released at
+0.9980 V, 19 us after the divider's tap crossed VREF, and with STORE held at
+0.990 V it released after 1.92 us with and without RF (VREF and the tap
+agreed within 0.1 mV). The top bench at slow_cold therefore needs about
+35 us of RF before release, where STORE rises at 0.6 mV/us.
+
+The sections below are the first cut's runs, from its schematic.
+
+Rectifier at three corners, first cut
+-------------------------------------
 
 ``signoff sim signoff/skov_harvest.toml rect --corner CORNER`` (the target
 ``make run-rect``), 2026-12-24 between 20:40 and 21:29.
@@ -141,8 +220,8 @@ therefore below 0.24 V, a miss of the 1.2 V limit by far, and the printed
 0.368 V is not a valid figure (``signoff/pending``, rows rect_out and
 rect_step_check).
 
-Whole circuit at typ, CPU time
-------------------------------
+Whole circuit at typ, CPU time, first cut
+-----------------------------------------
 
 ``make run-top-cpu``, started 2026-12-25 at 00:36: 1396 s of CPU for the
 whole ``top`` bench at typ (trim search, release level, RF calibration in

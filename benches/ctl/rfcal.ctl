@@ -22,9 +22,9 @@ while rf_pass lt 6
   * lies up to 1.2 % below its crest, the parabola's vertex within 0.02 %.
   let rf_wave = abs(v(rf)) * (time ge 0.2186e-6)
   let rf_last = length(rf_wave) - 1
-  let rf_before = rf_wave[0,$&rf_last - 2]
-  let rf_middle = rf_wave[1,$&rf_last - 1]
-  let rf_after = rf_wave[2,$&rf_last]
+  let rf_before = rf_wave[0,rf_last - 2]
+  let rf_middle = rf_wave[1,rf_last - 1]
+  let rf_after = rf_wave[2,rf_last]
   let rf_crest = (rf_middle ge rf_before) * (rf_middle gt rf_after)
   let rf_curve = rf_before - 2 * rf_middle + rf_after - (1 - rf_crest)
   let rf_refined = rf_middle - rf_crest * (rf_before - rf_after) ^ 2 / (8 * rf_curve)

@@ -24,73 +24,86 @@ STORE, and no clocked logic.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet) in the whole
-sign-off run `signoff run signoff/skov_harvest.toml`, started 2026-12-24 at
-23:55 UTC, unless the row says otherwise. The model has not been built, so no
-figure comes from it. `signoff/pending` lists every miss.
+The rectifier core is drawn (`layout/rect_core.py`) and every rectifier
+figure comes from its extracted netlist; the wake path is simulated from its
+schematic. The table gives the figures of the whole sign-off run that
+`doc/runs.rst` names, run @RUN@. The model has not been built, so no figure
+comes from it. `signoff/pending` lists every open item.
 
-| row | limit | typ | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| rect_out: output into 1 uA at 350 mV peak | >= 1.2 V | 1.397 V | below 0.24 V (see note) | 1.417 V | missed at slow_cold |
-| rect_out_250: the same at 250 mV peak (stretch) | >= 1.2 V | 0.49 V (see note) | none printed | 1.392 V | stretch |
-| qd_eta: quasi-diode eta at +-100 mV | >= 90 % | 96.0 % | 97.3 % | 93.8 % | met |
-| release: release level after trim | 0.88 to 1.12 V | 1.000 V | 0.987 V | 1.058 V | met |
-| release_mismatch: 50 samples, slow_cold | 0.88 to 1.12 V | | 0.975 to 1.000 V | | met |
-| hysteresis | 80 to 220 mV | 164 mV | 178 mV | 162 mV | met |
-| hysteresis_mismatch: 50 samples, slow_cold | 80 to 220 mV | | 168 to 189 mV | | met |
-| quiescent: current at 1.2 V, core idle, RF off | <= 250 nA | 154 nA | | | met |
-| load_off: highest VLOAD on the 0 to 0.85 V ramp | <= 100 mV | 0.04 mV | 0.05 mV | 0.06 mV | met |
-| ref_startup: STORE where the reference has settled | <= 0.80 V | 0.541 V | 0.811 V | 0.576 V | missed at slow_cold |
-| ref_loop: reference loop gain | <= 0.8 | 0.347 | 0.286 | 0.315 | met |
-| load_on: STORE minus VLOAD 10 us after release | <= 50 mV | 0.7 mV | 1.1 mV | 0.5 mV | met |
-| main: switch-on events from RF | exactly 1 | 1 | 1 | 1 | met |
-| main_typ: STORE minus VLOAD from RF | <= 50 mV | 0.9 mV | | | met |
-| model_agree, model_cold_start | | | | | model not built |
+@TABLE@
 
-The rect bench prints 0.368 V at slow_cold, but that figure fails the step
-check: at half the time step the output falls, and at a quarter it still
-falls from 0.24 V, so the output there is below 0.24 V (runs of 2026-12-24,
-recorded in `doc/runs.rst`). The 0.49 V at 250 mV and typ has not had the
-step check. At slow_cold the main row releases once, because STORE starts
-5 mV below release and the 1 nF store carries the load for the 10 us that the
-bench watches, while the pump itself cannot hold STORE there.
+The rectifier's output sits on the knee of the 1.4 V bench shunt at every
+corner. The rect bench prints a figure only from a pass in which STORE and
+every ladder node ended above their starts with STORE drifting by less than
+1 mV/us, so the figure can only err low. Halving its step of 160 points a
+cycle raised the output by 2.8 mV at typ and 6.5 mV at slow_cold (recorded
+runs, extracted), more than the 2 mV that the plan allows, and that item stays
+open; the figure at 160 points is the lower one.
 
-Available source power for 350 mV peak at the pump input, from the rect bench:
--7.4 dBm at typ and -5.1 dBm at fast_hot. The L-match loses 12.7 dB, because
-the pump's input is 0.043 - j16.7 ohm at typ and the inductor's Q is 30 (match
-values from `scripts/match.py`). The sensitivity is therefore about -7.4 dBm
-at typ on the schematic.
+Available source power for 350 mV peak at the pump input, from the rect
+bench of the same run: @PAV@. The L-match loses 11.5 dB, because the pump's
+input is 0.063 - j18.3 ohm at typ (extracted, `make match`) and the
+inductor's Q is 30. That loss is the price of a 350 mV pump that holds 1.2 V
+at ss and 0 C. With RF off at fast_hot and 1.4 V the pump leaks 3.9 uA back
+from STORE, so the 1 nF store carries the 1 uA core for 237 us (368 us at
+typ) after the feed stops (iq bench, extracted core, 2026-12-25).
 
 ![STORE, VLOAD and OUT through release](doc/top_typ.png)
 
-The whole macro from RF at typ (schematic, `make run-top-cpu`, 2026-12-25):
-STORE starts 5 mV below its release level, the comparator releases after
-2.0 us, charge sharing into the 100 pF load drops STORE by 82 mV, and
-VLOAD follows STORE within 1 mV while the pump recharges both.
+The whole macro from RF at typ (extracted core, `signoff sim
+signoff/skov_harvest.toml top --corner typ`, 2026-12-25): STORE starts 5 mV
+below its static release level, the comparator releases after 3.8 us,
+charge sharing into the 100 pF load drops STORE by 90 mV, and VLOAD follows
+STORE within 1 mV while the pump recharges both at 3.5 mV/us.
 
 ![Release level against trim code](doc/trim_codes.png)
 
 Release level at 35 C against trim code at typ (schematic, `make
-run-trim-codes`, 2026-12-25). Both plots are drawn by `scripts/plots.py`
-(`make plots`), and `doc/datasheet_table.md` is written by
-`scripts/datasheet.py` (`make datasheet`) from the whole sign-off run.
+run-trim-codes`, 2026-12-25, first-cut wake path; the divider has not changed
+since). Both plots are drawn by `scripts/plots.py` (`make plots`), and
+`doc/datasheet_table.md` is written by `scripts/datasheet.py` (`make
+datasheet`) from the whole sign-off run.
+
+## Layout
+
+![rect_core layout](doc/rect_core_layout.png)
+
+The core is drawn by `layout/rect_core.py` with the kit's PCells: five
+identical stages of 150 um pitch, each with its two quasi-diodes in their own
+n-wells inside n+ strap rings and p+ guard rings, a column of four coupling
+plates and one of three hold plates above them, and five TopMetal2 branches
+of equal length (346 um) that feed RF to the stages. `make layout` writes
+build/gds/rect_core.gds and its extraction; no GDS is committed. signoff's
+figures from the whole run: @AREA@ of area and @WIRING@ of wiring
+capacitance. The 35 plates hold 173950 um2 of MIM, under the kit's
+recommended total per chip of 174800 um2 (MIM.gR), which leaves almost none
+for the rest of the tag.
+
+`make rule-margins` measures two of the kit's rules on the drawn core with a
+script of the project's own (`scripts/rule_margins.py`); signoff's DRC stays
+the gate. On the core no N+ area lies outside an n-well, so LU.b has nothing
+to measure. The smallest spaces beside wide lines are 0.70 um on Metal1
+(rule 0.22 um, margin 0.48 um), 1.50 um on Metal3 (0.24 um, margin 1.26 um)
+and 3.0 um beside Metal5 wider than 10 um (0.6 um, margin 2.4 um); Metal2,
+Metal4 and TopMetal2 have no neighbour within the rule's reach, and the
+kit's deck has no wide-line rule for TopMetal1 (run of 2026-12-25).
 
 ## Running it
 
-The macro is simulated with ngspice 45 and the IHP SG13G2 PDK under
-`$PDK_ROOT`, and signed off with `signoff`, which this project needs and does
-not contain. Only a `SIGNOFF PASS` verdict is signed off; `SIGNOFF OPEN` means
-that every failing item stands in `signoff/pending`.
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout and Magic
+as the kit's decks use them, `signoff`, which this project needs and does not
+contain, and python3 with venv. Only a `SIGNOFF PASS` verdict is signed off;
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-On a fresh machine, from the project's root:
+From the project's root:
 
 ```
-make typ     # sets up the Python environment and runs the whole macro at typ
-make test    # runs the unit tests, then signoff run on every configuration
+make typ     # sets up Python, draws the core and runs the whole macro at typ (about 12 minutes)
+make test    # unit tests, then signoff run on every configuration (what CI runs)
 ```
 
-`make typ` prints the figures of the whole-circuit bench and the rows that they
-meet or miss. `make test` is the command that CI runs.
+CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
+the open items, its wall time and its CPU time. @CITIME@
 
 ## Ports
 
@@ -110,7 +123,7 @@ for each size beside the device.
 | block | file | what it does |
 |---|---|---|
 | qdiode | `cells/qdiode.spice` | one lv PMOS, diode-connected, in its own n-well |
-| pump_stage | `cells/pump_stage.spice` | two quasi-diodes, 44.8 pF coupling and 44.8 pF hold capacitors |
+| pump_stage | `cells/pump_stage.spice` | two quasi-diodes, 30 pF coupling and 22 pF hold capacitors |
 | rect_core | `cells/rect_core.spice` | five pump stages in series |
 | wake_ref | `cells/wake_ref.spice` | nanoamp beta-multiplier reference with static start-up, VREF, NBIAS and READY |
 | wake_div | `cells/wake_div.spice` | 22 MOhm rhigh divider with four trim segments and one hysteresis segment |
@@ -118,11 +131,14 @@ for each size beside the device.
 | load_switch | `cells/load_switch.spice` | hv PMOS header, load discharge and break-before-make drivers |
 | skov_harvest | `cells/skov_harvest.spice` | the macro |
 
-In each quasi-diode the n-well is biased from the pump ladder. The first diode of
-a stage has its well on its cathode, which lowers its threshold while it
-conducts and leaves Vgs = Vbs = 0 in reverse. The second diode has its well on
-the stage's input node, one stage step lower, which forward-biases the well
-further and raises the typical output from 1.03 V to the 1.4 V clamp.
+Each quasi-diode is 1.5 mm wide at L = 0.3 um, where the halo leaves the
+lowest threshold at ss and 0 C, and its n-well is biased from the pump
+ladder. The first diode of a stage has its well on its cathode, which lowers
+its threshold while it conducts and leaves Vgs = Vbs = 0 in reverse; in
+stage 1 that well sits on VSS instead, because stage 1's cathode swings below
+VSS. The second diode has its well on the output of the stage two below (VSS
+for stages 1 and 2), a static forward bias that lowers its threshold further
+at the price of well and substrate current at fast_hot.
 
 ## Operation
 
@@ -161,14 +177,22 @@ signoff sim signoff/skov_harvest.toml thr --corner typ
 
 | bench | what it runs |
 |---|---|
-| qd | DC at +-100 mV across each of the ten diode positions, ladder as in the pump |
-| rect, rect_low | source, L-match and core into 1 uA and the 1.4 V bench shunt, at 350 mV and 250 mV peak |
+| qd | DC at +-100 mV across each of the ten diode positions, ladder at 1.2 and 1.4 V as in the pump, with the kit's vertical PNP under each p+ region; eta from the worse of anode and cathode, well and substrate currents printed |
+| rect, rect_low | source, L-match and extracted core into 1 uA and the 1.4 V bench shunt at 350 and 250 mV peak, 160 points a cycle, in passes from a settled ladder; the source's loop holds the pump input's fundamental |
 | thr | trim search at 35 C, then STORE 0.6 to 1.3 to 0.6 V at 1 mV/us |
-| iq | trim, then the released macro at STORE = 1.2 V with the core idle and RF off |
-| ramp | trim, then STORE 0 to 0.85 V in 100 us through 1 kOhm |
-| refloop | the reference loop broken at the mirror gate, AC |
+| iq | trim, then the released macro at the corner's STORE with the core idle and RF off, then the hold-up time once the feed stops |
+| ramp | trim, then STORE 0 to 0.85 V in 100 us through 1 kOhm; prints the highest VLOAD and the highest comparator OUT |
+| refloop | the reference loop broken at the mirror gate, AC, from a start-up run's operating point |
 | on | trim, then STORE charged through release at about 1 mV/us by a soft source, core at 1 uA |
-| top | trim and release level, then the whole macro from RF with STORE 5 mV below release |
+| top | trim and the static release level, then the whole macro from RF at 350 mV peak with STORE 5 mV below it, an RF-off control run from the same start, and STORE's slope with the core on |
+
+The rows `iq_hot`, `main_slope` and `ramp_out` are the project's own
+(`signoff/skov_harvest.toml`), as are three planted faults: a quasi-diode's
+well on its anode (fails qd_eta), the comparator's READY hold dropped (fails
+ramp_out), and one stage's well strapped to the wrong node in the layout
+(fails LVS, in `signoff/rect_core.toml`). `scripts/pnp_variant.py` (`make
+run-pnp`) writes the schematic with the pump's vertical PNPs for recorded
+runs outside CI.
 
 Every bench that passes through release measures VREF at code 8 and 35 C
 before the trim search and again at its end, and stops with an error if the
