@@ -49,6 +49,8 @@ let rf_amp_last = 0
 let rf_peak_last = 0
 let rf_slope = 1
 let rf_demod = 1
+let rf_cal_from = 0.2186e-6
+let rf_cal_end = 0.4372e-6
 let rf_fund = 0
 let rf_trtol = 7
 let source_end = 0

@@ -59,7 +59,8 @@ print v_static
 let start_level = static_level - 0.005
 
 * Hold STORE at the start level through a stiff source, RF on, and set the
-* source for the target peak at the pump input
+* source for the target peak at the pump input, from crests after the match's
+* ring-up, which overshoots by up to 0.7 % in the first 0.5 us
 alterparam s0 = $&start_level
 alterparam s1 = $&start_level
 alterparam s2 = $&start_level
@@ -74,6 +75,8 @@ let rf_amp_last = 0
 let rf_peak_last = 0
 let rf_slope = 1
 let rf_demod = 0
+let rf_cal_from = 0.6558e-6
+let rf_cal_end = 0.8744e-6
 let rf_fund = 0
 let rf_trtol = 40
 let rf_step = 1 / 915e6 / rf_points
@@ -145,10 +148,10 @@ option trtol=$&rf_trtol
 * fast_hot, 4 us in at typ and near 35 us in at slow_cold, where STORE rises
 * at only 0.6 mV/us and the nanoamp comparator, settled 5 mV below its
 * static level, needs about 18 mV of STORE above it on such a ramp. The
-* run stops every microsecond, and the source is scaled by the error of that
-* microsecond's largest crest, because the pump's input follows STORE (the
+* run stops every 0.5 us, and the source is scaled by the error of the
+* largest crest since the last stop, because the pump's input follows STORE (the
 * crest drifted by 0.5 % over a run at fast_hot).
-let t_next = 1e-6
+let t_next = 0.5e-6
 let run_limit = 50e-6
 let run_end = run_limit
 stop when time > $&t_next
@@ -165,7 +168,7 @@ while running gt 0
   if margin lt 1
     let running = 0
   else
-    let window_start = now - 1e-6
+    let window_start = now - 0.5e-6
     let rf_wave = abs(v(rf)) * (time ge window_start)
     let rf_last = length(rf_wave) - 1
     let rf_before = rf_wave[0,rf_last - 2]
@@ -178,7 +181,7 @@ while running gt 0
     let amp_now = const.rf_amp * const.rf_target / crest
     let const.rf_amp = amp_now
     alter vrf_level dc = $&amp_now
-    let t_next = now + 1e-6
+    let t_next = now + 0.5e-6
     if t_next gt run_end
       let t_next = run_end
     end
