@@ -16,9 +16,11 @@
 .param ic4={0.5 * level} ic5={0.6 * level} ic6={0.7 * level} ic7={0.8 * level}
 .param ic8={0.9 * level} ic9={level}
 * The corner's vdd is the STORE level at which the other benches hold STORE,
-* so the pump must reach it at that corner, within the 10 mV of the bench
-* shunt's knee where vdd is the shunt's 1.4 V
+* so at 350 mV peak (check_vdd=1) the pump must reach it at that corner,
+* within the 10 mV of the bench shunt's knee where vdd is the shunt's 1.4 V.
+* At 250 mV peak the specification asks for 1.2 V only (check_vdd=0).
 .csparam corner_vdd={vdd}
+.csparam check_vdd={check_vdd}
 .csparam amp_start={rf_amp}
 .csparam level_start={level}
 .csparam max_passes={max_passes}
@@ -148,7 +150,7 @@ while pass lt max_passes
     echo drift_mv_us = $&drift
     echo passes = $&pass
     let short_of_vdd = corner_vdd - vout
-    if short_of_vdd gt 0.01
+    if (check_vdd gt 0) and (short_of_vdd gt 0.01)
       echo Error: the pump settles at $&vout V, below the corner's STORE level of $&corner_vdd V
     end
     let accepted = 1

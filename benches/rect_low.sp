@@ -1,6 +1,6 @@
 * Rectifier output at 250 mV peak
 
-.param peak_target=0.24875 start_level=1.15 max_passes=10
+.param peak_target=0.24875 start_level=1.15 check_vdd=0 max_passes=10
 .control
 let rf_low = 0.2475
 let rf_high = 0.25

@@ -343,3 +343,11 @@ Probes through an extracted cell
    pump_stage with the names P1 to P5 in rect_core, which the schematic and
    the extraction share.
 
+
+A 350 mV check in the 250 mV bench
+   The rect bench's check that the pump reaches the corner's STORE level
+   lives in rect.inc, which rect_low shares. In the CI run of 2026-12-25 it
+   voided rect_low at fast_hot, which had settled at 1.173 V against the
+   corner's 1.4 V, so the stretch row printed no figure there. The
+   specification asks that level at 350 mV alone: rect.sp now sets
+   check_vdd=1 and rect_low.sp check_vdd=0.

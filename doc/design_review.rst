@@ -158,7 +158,7 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Diodes at L = 0.3 um, the second well on the output of the stage two
        below, the same 1.5 mm.
-     - Row rect_out at every corner on the extracted core: @RECT_SC@ at
+     - Row rect_out at every corner on the extracted core: 1.387 V (CI run of 2026-12-25, extracted) at
        slow_cold.
    * - FC2
      - A forward-biased well turns on the vertical PNP (p+, n-well,
@@ -167,14 +167,14 @@ from the runs that ``doc/runs.rst`` records.
      - The kit's pnpMPA under each p+ region of every diode as bench parts in
        the qd bench, and in recorded rect and iq runs at fast_hot with the
        whole pump (``make run-pnp``).
-     - qd prints i_sub_na and i_well_na. The recorded runs: @PNP_RECT@.
+     - qd prints i_sub_na and i_well_na. The recorded runs: rect at fast_hot 1.257 V into 1 uA with 9.9 uA into the substrate, and iq at fast_hot 6.29 uA with a hold-up time of 196 us (``make run-pnp``, schematic, 2026-12-25, ``doc/runs.rst``).
    * - FC3
      - qd set its ladder at the corner's vdd (0.8 V at slow_cold) and took
        eta from the anode current alone.
      - serious
      - Ladder at 1.2 V and at 1.4 V whatever the corner, each well on the
        node that the pump uses, eta the worse of the anode and the cathode.
-     - Row qd_eta at every corner: @QD_WORST@ at worst.
+     - Row qd_eta at every corner: 92.5 % at fast_hot (96.2 % at typ, 97.0 % at slow_cold; CI run of 2026-12-25, schematic) at worst.
    * - FC4
      - top started 5 mV below a release level taken on a 1 mV/us ramp, which
        includes the divider's lag, so it released at slow_cold even with RF
@@ -205,7 +205,7 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - iq printed at fast_hot under the stretch row iq_hot, and the iq bench
        prints the hold-up time.
-     - Row iq_hot: @IQ_HOT@; hold-up @HOLD@.
+     - Row iq_hot: 3.92 uA at fast_hot and 1.4 V, over its 1 uA and listed in ``signoff/pending`` (CI run of 2026-12-25, extracted core); hold-up 237 us at fast_hot and 368 us at typ (iq bench, 2026-12-25, ``doc/runs.rst``).
    * - FC8
      - The rect bench's 40 points a cycle were shown at typ only, and at
        slow_cold the step decided the figure.
@@ -213,7 +213,7 @@ from the runs that ``doc/runs.rst`` records.
      - 160 points a cycle, the ladder started from its settled profile in
        passes, the source held by a slow loop.
      - One halving run at each corner (``make run-rect-halving``):
-       @HALVING@.
+       320 points a cycle raised vout by 2.8 mV at typ, 6.5 mV at slow_cold and 0.02 mV at fast_hot, above the 2 mV allowed at two corners, so rect_step_check stays in ``signoff/pending``; the figure at 160 points is the lower one.
    * - FC9
      - refloop found no operating point at ss, 0 C and STORE 1.4 V.
      - minor
@@ -226,7 +226,11 @@ from the runs that ``doc/runs.rst`` records.
      - top runs at 30 points a cycle with a loose truncation tolerance and
        ends 10.2 us after release; thr's trim trials sweep a narrow window.
      - ``.ci/run`` prints its CPU time; top's CPU time at each corner is in
-       ``doc/runs.rst``. @TOP_CPU@
+       ``doc/runs.rst``. In the CI run of 2026-12-25 top's runs took
+       736 s at typ, 837 s at fast_hot and 1909 s at slow_cold of wall time,
+       one thread each (from the run folders' file times); at slow_cold the
+       comparator releases 33 us into the run (top_cpu, listed in
+       ``signoff/pending``).
    * - FC11
      - Six of thirty script mutations went uncaught; several figures named no
        run; a datasheet sentence was fixed text; three cells lacked the size
@@ -242,13 +246,13 @@ from the runs that ``doc/runs.rst`` records.
      - minor
      - Inherent to a 350 mV pump that holds 1.2 V at ss and 0 C; stated with
        its run.
-     - The rect bench's source power: @PAV@.
+     - The rect bench's source power: -8.10 dBm at typ, -6.90 dBm at slow_cold and -5.60 dBm at fast_hot (rect bench, extracted core, 2026-12-25), behind an 11.5 dB match loss at typ.
    * - PR1
      - The deeper well bias raises the pump's RF-off leakage at typ, which
        could push quiescent past 250 nA.
      - serious
-     - The core alone was measured first: @CORE_LEAK@ at 1.2 V, RF off, typ.
-     - Row quiescent at typ: @IQ_TYP@.
+     - The core alone was measured first: 46 nA at 1.2 V, RF off, typ.
+     - Row quiescent at typ: 176.5 nA (CI run of 2026-12-25, schematic wake path and extracted core).
    * - PR2
      - The cathode junction of the second diode sits two stage steps above
        its well, so a PNP on the anode alone misses its substrate current.
@@ -268,14 +272,14 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - top prints STORE's mean slope over the last microsecond with the core
        on, held at zero or above by the row main_slope.
-     - Row main_slope at every corner: @SLOPE@.
+     - Row main_slope at every corner: 3.54 mV/us at typ and 16.0 mV/us at fast_hot; -0.24 mV/us at slow_cold, missed and listed in ``signoff/pending`` (CI run of 2026-12-25, 30 points a cycle).
    * - PR5
      - The bench allowances added up to about 211 CPU minutes against the
        150-minute cap.
      - serious
      - Narrow trim trials in thr and top, top ended after release, RF runs
        started from a settled ladder.
-     - ``.ci/run`` prints the whole run's CPU time: @CI_CPU@.
+     - ``.ci/run`` prints the whole run's CPU time: 7302 s (122 minutes) in 2737 s of wall time on 8 cores (CI run of 2026-12-25 on a clean clone).
    * - PR6
      - The plan dropped the measurement of two kit rules that the
        specification asks for.

@@ -7,6 +7,23 @@ figures come from the schematic or the extracted core. The make targets are in
 the ``Makefile``. The runs of the revised pump and drawn core come first; the
 first cut's runs follow, kept for the record.
 
+Whole sign-off run in CI
+------------------------
+
+``CI=true HOME= bash .ci/run`` on a clean clone, 2026-12-25 between 10:41
+and 11:27, extracted core with its fingers merged and schematic wake path:
+rect_core SIGNOFF PASS, skov_harvest SIGNOFF OPEN (model_agree not built,
+main_slope missed at slow_cold, both in ``signoff/pending``), 2737 s of wall
+time and 7302 s of CPU on 8 cores. The figures are in the README's results
+table and in ``doc/datasheet_table.md``. Wall time of each bench's run, one
+thread each, from its run folder's file times: rect 281, 383 and 134 s at
+typ, slow_cold and fast_hot; rect_low 376, 379 and 130 s; top 736, 1909 and
+837 s; thr 29 s a run (51 runs at slow_cold); iq, ramp and on 28 to 38 s;
+qd and refloop below 5 s. At fast_hot rect_low reached 1.173 V and then
+stopped on the rect bench's check that the pump reaches the corner's STORE
+level, which the specification asks at 350 mV alone; that check now runs in
+rect only.
+
 Rectifier on the extracted core
 -------------------------------
 
@@ -219,8 +236,11 @@ path is met.
 
 The rectifier's own shortest bench, qd, sets its ladder at 1.2 and 1.4 V
 whatever the corner and holds no resistor or capacitor, so the supply and
-passive crossings do not move it. The rect bench at the passive crossings
-was not run.
+passive crossings do not move it. It was run at the two passive crossings
+all the same (``signoff sim crossings/passives.toml qd --corner CORNER``,
+2026-12-25 at 08:09, schematic): worst eta 92.6 % for ff with wcs passives
+and 97.0 % for ss with bcs passives, both met. The rect bench at the passive
+crossings was not run.
 
 The comparator's delay at slow_cold
 -----------------------------------

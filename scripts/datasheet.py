@@ -13,6 +13,11 @@ CORNERS = ("typ", "slow_cold", "fast_hot")
 # always its extracted layout, so "configured" reads as extracted.
 VIEWS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 MODEL_BENCH = "model"
+# Benches whose deck holds the whole macro (benches/wake.inc): there signoff
+# reads "schematic" for the wake path, while rect_core inside it is always
+# simulated from its extraction.
+MACRO_BENCHES = ("thr", "iq", "ramp", "on", "top")
+MACRO_VIEW = "schematic wake path, extracted core"
 
 
 class DatasheetError(Exception):
@@ -53,8 +58,11 @@ def read_values(path):
 
 def view(row, netlist):
     """Schematic, extracted or model, for one figure of a row."""
-    if row.get("figure", "").split(".")[0] == MODEL_BENCH:
+    bench = row.get("figure", "").split(".")[0]
+    if bench == MODEL_BENCH:
         return f"model against {VIEWS[netlist]}"
+    if bench in MACRO_BENCHES and netlist == "schematic":
+        return MACRO_VIEW
     return VIEWS[netlist]
 
 
@@ -116,6 +124,8 @@ def table(rows, values):
 
 
 def phrase(name):
+    if name == MACRO_VIEW:
+        return "the schematic wake path with the extracted core"
     text = name.replace("extracted", "the extracted layout").replace("schematic", "the schematic")
     return text if text.startswith("the ") else "the " + text
 

@@ -11,6 +11,7 @@ import datasheet  # noqa: E402
 CASES = Path(__file__).parent / "cases" / "datasheet"
 RELEASE = {"name": "release", "figure": "thr.v_rise", "min": 0.88, "max": 1.12, "unit": "V"}
 CURRENT = {"name": "quiescent", "figure": "iq.i_na", "max": 250, "unit": "nA"}
+EFFICIENCY = {"name": "qd_eta", "figure": "qd.eta_pct", "min": 90, "unit": "%"}
 AGREEMENT = {"name": "model_agree", "figure": "model.err_pct", "max": 5, "unit": "%"}
 
 
@@ -40,7 +41,7 @@ def test_a_value_outside_a_limit_is_a_miss():
     print("release over its upper limit at fast_hot")
     text = datasheet.table([RELEASE], datasheet.read_values(CASES / "release_over.csv"))
     assert "| 1.15 at fast_hot | missed |" in text
-    assert "| schematic | 1 | 0.95 | 1.15 |" in text
+    assert "| schematic wake path, extracted core | 1 | 0.95 | 1.15 |" in text
 
 
 def test_samples_are_shown_as_a_range():
@@ -66,7 +67,14 @@ def test_a_row_without_values_is_not_measured():
                                                ("configured", "extracted")])
 def test_each_netlist_names_its_view(netlist, expected):
     print(f"netlist column {netlist}")
-    assert datasheet.view(RELEASE, netlist) == expected
+    assert datasheet.view(EFFICIENCY, netlist) == expected
+
+
+def test_a_bench_of_the_whole_macro_names_the_extracted_core():
+    print("thr holds the macro, qd the diode alone")
+    assert datasheet.view(RELEASE, "schematic") == "schematic wake path, extracted core"
+    assert datasheet.view(EFFICIENCY, "schematic") == "schematic"
+    assert datasheet.view(RELEASE, "configured") == "extracted"
 
 
 def test_a_row_of_one_view_shows_it_once():
@@ -82,9 +90,9 @@ def test_mixed_views_are_shown_in_each_cell():
     values = datasheet.read_values(CASES / "mixed_views.csv")
     text = datasheet.table([RELEASE, CURRENT], values)
     release = row_line(text, "release")
-    assert "| mixed | 1 (extracted) | 0.95 (schematic) | 1.05 (extracted) |" in release
-    assert "| 0.95 at slow_cold (schematic) | met |" in release
-    assert "| schematic | 153.6 |" in row_line(text, "quiescent")
+    assert "| mixed | 1 (extracted) | 0.95 (schematic wake path, extracted core) | 1.05 (extracted) |" in release
+    assert "| 0.95 at slow_cold (schematic wake path, extracted core) | met |" in release
+    assert "| schematic wake path, extracted core | 153.6 |" in row_line(text, "quiescent")
 
 
 def test_model_rows_name_the_model_and_its_netlist():
@@ -99,9 +107,10 @@ def test_sentence_counts_the_rows_of_each_view():
     print("provenance sentence")
     values = datasheet.read_values(CASES / "mixed_views.csv")
     sentence = datasheet.provenance([RELEASE, CURRENT, AGREEMENT], values)
-    assert sentence == "Figures are from the extracted layout (1 row) and the schematic (2 rows)."
-    only = {"quiescent": [("typ", 150.0, "schematic")]}
-    assert datasheet.provenance([CURRENT], only) == "Figures are from the schematic (1 row)."
+    assert sentence == ("Figures are from the extracted layout (1 row) and the schematic wake path"
+                        " with the extracted core (2 rows).")
+    only = {"qd_eta": [("typ", 96.0, "schematic")]}
+    assert datasheet.provenance([EFFICIENCY], only) == "Figures are from the schematic (1 row)."
     assert datasheet.provenance([CURRENT], {}) == "No row has a figure yet."
 
 

@@ -27,10 +27,39 @@ STORE, and no clocked logic.
 The rectifier core is drawn (`layout/rect_core.py`) and every rectifier
 figure comes from its extracted netlist; the wake path is simulated from its
 schematic. The table gives the figures of the whole sign-off run that
-`doc/runs.rst` names, run @RUN@. The model has not been built, so no figure
-comes from it. `signoff/pending` lists every open item.
+`doc/runs.rst` names, the run of 2026-12-25 in CI (`.ci/run` on a clean
+clone). The model has not been built, so no figure comes from it. `signoff/pending` lists every open item.
 
-@TABLE@
+| row | limit | view | typ | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| rect_out | at least 1.2 V | extracted | 1.392 V | 1.387 V | 1.399 V | met |
+| rect_out_250 (stretch) | at least 1.2 V | extracted | not settled | not settled | 1.173 V | missed |
+| qd_eta | at least 90 % | schematic | 96.2 % | 97.0 % | 92.5 % | met |
+| release | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
+| release_mismatch, 50 samples | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.003 V | | met |
+| hysteresis | 80 to 220 mV | schematic wake path, extracted core | 164 mV | 177 mV | 162 mV | met |
+| hysteresis_mismatch, 50 samples | 80 to 220 mV | schematic wake path, extracted core | | 166 to 194 mV | | met |
+| quiescent | at most 250 nA | schematic wake path, extracted core | 176.5 nA | | | met |
+| load_off | at most 0.1 V | schematic wake path, extracted core | 0.04 mV | 0.05 mV | 0.06 mV | met |
+| ref_startup | at most 0.8 V | schematic wake path, extracted core | 0.541 V | 0.745 V | 0.578 V | met |
+| ref_loop | at most 0.8 | schematic | 0.344 | 0.346 | 0.313 | met |
+| load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.07 mV | 0.50 mV | met |
+| main | one release | schematic wake path, extracted core | 1 | 1 | 1 | met |
+| main_typ | at most 50 mV | schematic wake path, extracted core | 0.60 mV | | | met |
+| model_agree | at most 5 % | model | | | | not built |
+| model_cold_start (stretch) | printed | model | | | | not built |
+| iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 3916 nA | missed |
+| main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 3.54 | -0.24 | 16.0 | missed at slow_cold |
+| ramp_out (own) | at most 0.1 V | schematic wake path, extracted core | 38 mV | 52 mV | 45 mV | met |
+
+The rows of the specification are generated into `doc/datasheet_table.md`
+from the same run. At 250 mV peak the rect_low bench's ladder was still
+rising at typ and slow_cold when its passes ran out (1.187 and 1.063 V), so
+no figure was printed there. At fast_hot the CI run's bench stopped with an
+error that the specification asks at 350 mV alone; with that check moved
+into the rect bench, `signoff sim signoff/skov_harvest.toml rect_low
+--corner fast_hot` (2026-12-25, extracted) printed 1.173 V, shown in the
+table.
 
 The rectifier's output sits on the knee of the 1.4 V bench shunt at every
 corner. The rect bench prints a figure only from a pass in which STORE and
@@ -41,7 +70,7 @@ runs, extracted), more than the 2 mV that the plan allows, and that item stays
 open; the figure at 160 points is the lower one.
 
 Available source power for 350 mV peak at the pump input, from the rect
-bench of the same run: @PAV@. The L-match loses 11.5 dB, because the pump's
+bench of the same run: -8.10 dBm at typ, -6.90 dBm at slow_cold and -5.60 dBm at fast_hot. The L-match loses 11.5 dB, because the pump's
 input is 0.063 - j18.3 ohm at typ (extracted, `make match`) and the
 inductor's Q is 30. That loss is the price of a 350 mV pump that holds 1.2 V
 at ss and 0 C. With RF off at fast_hot and 1.4 V the pump leaks 3.9 uA back
@@ -74,7 +103,7 @@ n-wells inside n+ strap rings and p+ guard rings, a column of four coupling
 plates and one of three hold plates above them, and five TopMetal2 branches
 of equal length (346 um) that feed RF to the stages. `make layout` writes
 build/gds/rect_core.gds and its extraction; no GDS is committed. signoff's
-figures from the whole run: @AREA@ of area and @WIRING@ of wiring
+figures from the whole run: 327757 um2 of area and 3487 fF of wiring
 capacitance. The 35 plates hold 173950 um2 of MIM, under the kit's
 recommended total per chip of 174800 um2 (MIM.gR), which leaves almost none
 for the rest of the tag.
@@ -98,12 +127,12 @@ contain, and python3 with venv. Only a `SIGNOFF PASS` verdict is signed off;
 From the project's root:
 
 ```
-make typ     # sets up Python, draws the core and runs the whole macro at typ (about 12 minutes)
+make typ     # sets up Python, draws the core and runs the whole macro at typ (about 13 minutes)
 make test    # unit tests, then signoff run on every configuration (what CI runs)
 ```
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
-the open items, its wall time and its CPU time. @CITIME@
+the open items, its wall time and its CPU time. The run of 2026-12-25 took 2737 s of wall time and 7302 s (122 minutes) of CPU on 8 cores.
 
 ## Ports
 
