@@ -351,3 +351,37 @@ A 350 mV check in the 250 mV bench
    corner's 1.4 V, so the stretch row printed no figure there. The
    specification asks that level at 350 mV alone: rect.sp now sets
    check_vdd=1 and rect_low.sp check_vdd=0.
+
+Model swing taken at the P nodes
+   The first model gave each diode the P node's share of RF (0.92 to 0.94),
+   and at 250 mV peak and 1.0 V it delivered 367 nA where the extracted core
+   delivered 223 nA. The static nodes take part of the swing through the
+   diodes' capacitance, so the swing across each diode is smaller (0.85 to
+   0.95). The bench now takes the swing across each diode from an AC run of
+   the extracted core with every ladder node free, and the model delivered
+   230 nA at the same point.
+
+Initial conditions with uic through a MIM capacitor
+   Held runs of the core started with uic collapsed their ladder within a few
+   cycles: the kit's cap_cmim has an internal node behind its 55 mOhm series
+   resistor, which uic starts at 0 V, so every P node was pulled to ground.
+   The held runs now start from .ic without uic, so that the operating point
+   sets every internal node.
+
+A floating ladder in the rect benches
+   The rect benches start the ladder at a share of STORE and print a figure
+   only once every node ends a pass above its start. At 250 mV and typ the
+   start of 1.15 V lies far above the settled output (about 0.40 V from the
+   model bench), and yet every node rose from pass to pass: the bottom
+   diodes stop conducting, the lower nodes float up as the upper stages pump
+   from them, and STORE rises for many microseconds before the ladder
+   collapses. rect_low ran out of passes there, but rect at slow_cold printed
+   1.387 V from a ladder in the same state (P1 at 0.37 V). The guard does not
+   catch this, so the slow_cold figure is listed as not trusted, and a bench
+   that settles from below is still to be built.
+
+Junction fit under the planted fault
+   With the well tied to the anode inside qdiode, the sweep's well terminal
+   carries no current and the junction fit failed, so the fault stopped the
+   model bench instead of moving its figure. A well that no junction reaches
+   now fits as no junction, and the fitted eta falls to 88.3 % at typ.

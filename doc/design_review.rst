@@ -123,7 +123,10 @@ table says so.
        the output only once it rises at less than 1 mV/us.
      - Rows rect_out and rect_out_250 at every corner. The bench also
        requires every ladder node to end a pass above its start, and its
-       step is checked by halving at every corner (FC8).
+       step is checked by halving at every corner (FC8). That guard does not
+       hold where the ladder's bottom floats up: rect_low at typ started
+       above its settled output, and the slow_cold figure of rect is not
+       trusted (``signoff/pending``).
    * - R2-2
      - Where the 1.4 V bench shunt conducts, model and transistors both read
        1.4 V, so model.err_pct compares the shunt with itself.
@@ -131,7 +134,9 @@ table says so.
      - Where the shunt conducts, the model bench must compare the delivered
        currents at 1.4 V and turn the difference into output voltage through
        the extracted core's output resistance.
-     - Not built yet: the model bench comes with the model (PR3).
+     - Row model_agree at every corner (model bench). It is missed: 6.1 %
+       at typ, 18.7 % at fast_hot, and no settled core figure at slow_cold
+       (``signoff/pending``).
 
 Review of the first cut
 -----------------------
@@ -159,7 +164,8 @@ from the runs that ``doc/runs.rst`` records.
      - Diodes at L = 0.3 um, the second well on the output of the stage two
        below, the same 1.5 mm.
      - Row rect_out at every corner on the extracted core: 1.387 V (CI run of 2026-12-25, extracted) at
-       slow_cold.
+       slow_cold, from a ladder whose bottom had floated up, so not trusted
+       (``signoff/pending``).
    * - FC2
      - A forward-biased well turns on the vertical PNP (p+, n-well,
        substrate), which the MOS model lacks.
@@ -265,8 +271,10 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Per-stage loss currents in the model, delivered currents compared
        where the shunt conducts.
-     - Not built yet: the model comes with its own work (listed in
-       ``signoff/pending``).
+     - The model bench's row model_agree, missed at every corner and listed
+       in ``signoff/pending``. The model carries the well-junction currents;
+       the substrate currents of the vertical PNPs are not in the model,
+       because the extracted core that it is compared with has none.
    * - PR4
      - main counts one release even when the pump cannot carry the core.
      - serious

@@ -24,6 +24,116 @@ stopped on the rect bench's check that the pump reaches the corner's STORE
 level, which the specification asks at 350 mV alone; that check now runs in
 rect only.
 
+Model bench
+-----------
+
+``signoff sim signoff/skov_harvest.toml model --corner typ`` (and a copy of
+the configuration for slow_cold and fast_hot), 2026-12-25 between 13:50 and
+14:05. The bench fits the model from quasi-diode sweeps at the corner, then
+holds the extracted core, driven by an ideal 915 MHz source, at the model's
+output into 1 uA (or at 1.4 V where that is higher) and 30 mV lower, for 1200
+cycles at 160 points a cycle from the model's ladder. The error is the
+difference of the delivered currents times the core's output resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 250 mV: model, core
+     - 300 mV: model, core
+     - 350 mV: model, core at 1.4 V
+     - err_pct
+     - t_cold_us
+   * - typ
+     - 0.418 V, 0.402 V
+     - 1.086 V, 1.024 V
+     - 1.383 uA, 1.330 uA
+     - 6.1
+     - 87.1
+   * - slow_cold
+     - 0.484 V, not settled
+     - 0.964 V, not settled
+     - 1.964 uA, 0.025 uA
+     - above 100
+     - see below
+   * - fast_hot
+     - 0.990 V, 1.193 V
+     - 1.143 V, 1.385 V
+     - 1.220 V, 1.501 V
+     - 18.7
+     - see below
+
+At fast_hot the core delivers 3.6 to 33 uA where the model gives 1 uA: the
+fitted junction laws, taken up to 0.6 V and met with forward biases up to
+0.8 V under RF, send too much of the model's current into the wells. At
+slow_cold the core's current still moved by up to 58 nA between the last two
+windows, because its ladder started from the model's, so the slow_cold
+column is no figure of the core.
+
+The three attempts at model_agree, all at typ:
+
+1. Swing from the P nodes' share of RF alone (alpha 0.92 to 0.94): held at
+   1.0 V and 250 mV peak, the model delivered 367 nA where the core
+   delivered 223 nA (scratch deck, same sweeps).
+2. Swing across each diode from an AC run of the extracted core with every
+   ladder node free, 900 cycles a held run: err_pct 7.3 % (5.7 % at 250 mV,
+   7.3 % at 300 mV, 0.8 % at 350 mV).
+3. The same with 1200 cycles a held run: err_pct 6.1 %, the recorded figure.
+
+Quasi-static check, scratch decks, typ, 250 mV peak, the extracted core held
+at 1.0 V: 228 nA at 9.15 MHz after 2000 cycles and 223 nA at 915 MHz from
+the 9.15 MHz ladder at 160 and 320 points a cycle, so the pump follows the
+averaged diode laws that the model uses.
+
+Top at 60 points a cycle, slow_cold
+-----------------------------------
+
+``signoff sim`` with ``--at rf_points=60`` on a copy of the configuration
+with a 120-minute limit, 2026-12-25 between 10:40 and 11:41, extracted core:
+one release at 33.25 us, v_gap 1.12 mV, store_slope -0.175 mV/us
+(-0.243 mV/us at 30 points), RF peak 348.2 to 348.7 mV, 3655 s of CPU. The
+row main_slope stays missed at slow_cold whatever the step.
+
+Detector sweep
+--------------
+
+``model/detector_fit.py`` through a command bench on a copy of the
+configuration, 2026-12-25 between 11:44 and 11:50, extracted core and
+schematic wake path, 1 mV/us ramps, quiescent current and switch resistance
+at STORE = 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - release
+     - hysteresis
+     - quiescent
+     - switch resistance
+     - ngspice CPU
+   * - typ
+     - 9
+     - 1.0003 V
+     - 164.3 mV
+     - 176.5 nA
+     - 355 Ohm
+     - 23 s
+   * - slow_cold
+     - 5
+     - 0.9871 V
+     - 177.3 mV
+     - 105.6 nA
+     - 420 Ohm
+     - 24 s
+   * - fast_hot
+     - 13
+     - 1.0587 V
+     - 162.5 mV
+     - 1780 nA
+     - 312 Ohm
+     - 25 s
+
 Rectifier on the extracted core
 -------------------------------
 
@@ -64,7 +174,10 @@ its fingers merged, 160 points a cycle.
      - 115 s
 
 The output at every corner sits on the knee of the 1.4 V bench shunt, which
-takes the current above 1 uA.
+takes the current above 1 uA. At slow_cold the last pass ended with P1 at
+0.37 V and N1 at 0.46 V, where the pumping ladders of typ and fast_hot hold
+P1 near 0.09 V: the bottom of the ladder had floated up, so the slow_cold
+figure is not trusted (``rect_out_slow_cold`` in ``signoff/pending``).
 
 Step check. ``make run-rect-halving`` (320 points a cycle), 2026-12-25
 between 07:20 and 07:45, extracted core: 1.3950 V at typ (407 s), 1.3930 V at
@@ -170,8 +283,8 @@ and schematic wake path.
 Halving the step moved none of top's figures at typ and fast_hot by more
 than 0.2 mV or 0.04 mV/us. At slow_cold the release comes 33 us into the run
 and STORE falls at 0.24 mV/us with the core on, so main_slope misses there
-(``signoff/pending``); the run at 60 points was still going when these
-documents were written. The RF-off control run from the same start gave no
+(``signoff/pending``); the run at 60 points read -0.175 mV/us (section
+"Top at 60 points a cycle, slow_cold"). The RF-off control run from the same start gave no
 release at any corner.
 
 Wake path after the corner findings

@@ -28,12 +28,14 @@ The rectifier core is drawn (`layout/rect_core.py`) and every rectifier
 figure comes from its extracted netlist; the wake path is simulated from its
 schematic. The table gives the figures of the whole sign-off run that
 `doc/runs.rst` names, the run of 2026-12-25 in CI (`.ci/run` on a clean
-clone). The model has not been built, so no figure comes from it. `signoff/pending` lists every open item.
+clone). The model rows come from the model bench's runs of 2026-12-25
+(`doc/runs.rst`), made after that run. `signoff/pending` lists every open
+item.
 
 | row | limit | view | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| rect_out | at least 1.2 V | extracted | 1.392 V | 1.387 V | 1.399 V | met |
-| rect_out_250 (stretch) | at least 1.2 V | extracted | not settled | not settled | 1.173 V | missed |
+| rect_out | at least 1.2 V | extracted | 1.392 V | 1.387 V, not trusted | 1.399 V | met in signoff, open at slow_cold |
+| rect_out_250 (stretch) | at least 1.2 V | extracted | not printed (about 0.40 V, model bench) | not printed | 1.173 V | missed |
 | qd_eta | at least 90 % | schematic | 96.2 % | 97.0 % | 92.5 % | met |
 | release | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
 | release_mismatch, 50 samples | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.003 V | | met |
@@ -46,20 +48,24 @@ clone). The model has not been built, so no figure comes from it. `signoff/pendi
 | load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.07 mV | 0.50 mV | met |
 | main | one release | schematic wake path, extracted core | 1 | 1 | 1 | met |
 | main_typ | at most 50 mV | schematic wake path, extracted core | 0.60 mV | | | met |
-| model_agree | at most 5 % | model | | | | not built |
-| model_cold_start (stretch) | printed | model | | | | not built |
+| model_agree | at most 5 % | model against extracted | 6.1 % | no settled core figure | 18.7 % | missed |
+| model_cold_start (stretch) | printed | model | 87.1 us | | | printed |
+| model_eta (own) | at least 90 % | model | 95.1 % | | | met |
 | iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 3916 nA | missed |
 | main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 3.54 | -0.24 | 16.0 | missed at slow_cold |
 | ramp_out (own) | at most 0.1 V | schematic wake path, extracted core | 38 mV | 52 mV | 45 mV | met |
 
 The rows of the specification are generated into `doc/datasheet_table.md`
-from the same run. At 250 mV peak the rect_low bench's ladder was still
-rising at typ and slow_cold when its passes ran out (1.187 and 1.063 V), so
-no figure was printed there. At fast_hot the CI run's bench stopped with an
-error that the specification asks at 350 mV alone; with that check moved
-into the rect bench, `signoff sim signoff/skov_harvest.toml rect_low
---corner fast_hot` (2026-12-25, extracted) printed 1.173 V, shown in the
-table.
+from the same run. At slow_cold the rect bench's last pass ended with the
+bottom of the ladder floated up (P1 at 0.37 V), a state in which the ladder
+rises for many microseconds above the level that it settles at, so that
+figure is not trusted, and whole-circuit runs at slow_cold agree: STORE falls
+at 0.17 to 0.24 mV/us with the core on (main_slope). The rect_low bench
+starts at 1.15 V, above the settled output at typ and slow_cold, and printed
+nothing there; the model bench's core, held at the model's output, puts that
+output near 0.40 V at typ. At fast_hot rect_low printed 1.173 V (`signoff sim
+signoff/skov_harvest.toml rect_low --corner fast_hot`, 2026-12-25,
+extracted).
 
 The rectifier's output sits on the knee of the 1.4 V bench shunt at every
 corner. The rect bench prints a figure only from a pass in which STORE and
@@ -93,6 +99,24 @@ since). Both plots are drawn by `scripts/plots.py` (`make plots`), and
 `doc/datasheet_table.md` is written by `scripts/datasheet.py` (`make
 datasheet`) from the whole sign-off run.
 
+## Model
+
+`model/rectifier.va` is the pump averaged over the RF cycle: each quasi-diode
+carries the mean of its channel and well-junction currents over one cycle of
+the swing across it, and the ladder nodes are the model's nodes, with the
+capacitances of the extracted core. `model/fit.py` fits the channel law
+(EKV's interpolation of weak and strong inversion) for the three ways that a
+well is tied, and the junction law, from quasi-diode sweeps at the corner.
+The swing across each diode and the node capacitances come from AC runs of
+the extracted core. `model/detector.va` is the wake path as a comparator
+whose hysteresis is a tanh loop on an internal node, with levels, quiescent
+current and switch resistance from a sweep of the wake path
+(`model/detector_fit.py`). The model bench (`model/bench.py`) runs all of
+this at each corner, compares the model with the extracted core at 250, 300
+and 350 mV peak, and prints the model's cold-start time into 1 nF at 350 mV
+peak. The model agrees within 6.1 % at typ, is too weak at fast_hot and too
+strong at slow_cold (`doc/runs.rst`), so model_agree stays open.
+
 ## Layout
 
 ![rect_core layout](doc/rect_core_layout.png)
@@ -119,7 +143,7 @@ kit's deck has no wide-line rule for TopMetal1 (run of 2026-12-25).
 
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout and Magic
+You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout and Magic
 as the kit's decks use them, `signoff`, which this project needs and does not
 contain, and python3 with venv. Only a `SIGNOFF PASS` verdict is signed off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
@@ -214,12 +238,14 @@ signoff sim signoff/skov_harvest.toml thr --corner typ
 | refloop | the reference loop broken at the mirror gate, AC, from a start-up run's operating point |
 | on | trim, then STORE charged through release at about 1 mV/us by a soft source, core at 1 uA |
 | top | trim and the static release level, then the whole macro from RF at 350 mV peak with STORE 5 mV below it, an RF-off control run from the same start, and STORE's slope with the core on |
+| model | quasi-diode sweeps, the fit, the wake-path sweep and the Verilog-A model, then the extracted core held at the model's output at 250, 300 and 350 mV peak; prints model.err_pct, model.eta_pct and model.t_cold_us |
 
-The rows `iq_hot`, `main_slope` and `ramp_out` are the project's own
-(`signoff/skov_harvest.toml`), as are three planted faults: a quasi-diode's
-well on its anode (fails qd_eta), the comparator's READY hold dropped (fails
-ramp_out), and one stage's well strapped to the wrong node in the layout
-(fails LVS, in `signoff/rect_core.toml`). `scripts/pnp_variant.py` (`make
+The rows `iq_hot`, `main_slope`, `ramp_out` and `model_eta` are the
+project's own (`signoff/skov_harvest.toml`), as are the planted faults: a
+quasi-diode's well on its anode (fails qd_eta, and the fitted model's
+model_eta), the comparator's READY hold dropped (fails ramp_out), and one
+stage's well strapped to the wrong node in the layout (fails LVS, in
+`signoff/rect_core.toml`). `scripts/pnp_variant.py` (`make
 run-pnp`) writes the schematic with the pump's vertical PNPs for recorded
 runs outside CI.
 
