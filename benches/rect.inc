@@ -73,6 +73,7 @@ let current = 0
 let drift = 0
 let profile = vector(9) * 0
 let falling = 0
+let idle = 0
 
 * Set the source from the start state, then let the source's loop hold the
 * fundamental found there, scaled to the target peak
@@ -127,18 +128,43 @@ while pass lt max_passes
     end
     let index = index + 1
   end
+
+  * Count the diodes that were never forward-biased in the last window. In a
+  * pumping ladder every diode conducts once a cycle. Where a start above the
+  * settled level has left the bottom of the ladder floating, its diodes stay
+  * reverse-biased while the upper stages pump from it, and every node can
+  * rise for tens of microseconds above the level that the pump can hold.
+  let const.idle = 0
+  let fwd1 = -v(xdut.p1)
+  let fwd2 = v(xdut.p1) - v(xdut.n1)
+  let fwd3 = v(xdut.n1) - v(xdut.p2)
+  let fwd4 = v(xdut.p2) - v(xdut.n2)
+  let fwd5 = v(xdut.n2) - v(xdut.p3)
+  let fwd6 = v(xdut.p3) - v(xdut.n3)
+  let fwd7 = v(xdut.n3) - v(xdut.p4)
+  let fwd8 = v(xdut.p4) - v(xdut.n4)
+  let fwd9 = v(xdut.n4) - v(xdut.p5)
+  let fwd10 = v(xdut.p5) - v(store)
+  foreach diode fwd1 fwd2 fwd3 fwd4 fwd5 fwd6 fwd7 fwd8 fwd9 fwd10
+    meas tran forward_peak max $diode from=$&t_late to=$&segment
+    if forward_peak le 0
+      let const.idle = const.idle + 1
+      echo   diode $diode peaked at $&forward_peak V, never forward-biased
+    end
+  end
   destroy $curplot
   setplot const
-  echo pass $&pass: source $&source V, rf peak $&peak V, store $&start to $&late V, drift $&drift mV/us, $&falling ladder nodes ended below their start
+  echo pass $&pass: source $&source V, rf peak $&peak V, store $&start to $&late V, drift $&drift mV/us, $&falling ladder nodes ended below their start, $&idle diodes idle
 
   * Accept only an output at the right peak that has nearly stopped, from a
-  * pass in which STORE and every ladder node ended above their starts. A
+  * pass in which STORE and every ladder node ended above their starts and
+  * every diode conducted. A
   * ladder that started below its settled level everywhere approaches it
   * from below, so the figure can only err low. The drift may read down to
   * -0.2 mV/us, the scatter of a settled output between passes. The match
   * rings up from rest at the start of a pass, so the nodes may dip first.
   let in_window = (peak ge rf_low) and (peak le rf_high)
-  if in_window and (falling eq 0) and (late gt start) and (drift gt -0.2) and (drift lt 1)
+  if in_window and (falling eq 0) and (idle eq 0) and (late gt start) and (drift gt -0.2) and (drift lt 1)
     let vout = late
     let iout_ua = 1e6 * current
     let pav_dbm = 10 * log10(source ^ 2 / (8 * 50) / 1e-3)
@@ -209,13 +235,13 @@ while pass lt max_passes
   * below the rising one. Near the bench shunt's knee the
   * drift is far from linear in the level. A newer bound that crosses an
   * older one replaces it.
-  if near_peak and (falling le 2) and (drift gt 0) and (late gt lower)
+  if near_peak and (falling le 2) and (idle eq 0) and (drift gt 0) and (late gt lower)
     let lower = late
     if lower ge upper
       let upper = 99
     end
   end
-  if near_peak and (falling le 2) and (drift lt 0) and (late lt upper)
+  if near_peak and (falling le 2) and (idle eq 0) and (drift lt 0) and (late lt upper)
     let upper = late
     if upper le lower
       let lower = -1
@@ -230,6 +256,11 @@ while pass lt max_passes
     let level = late + 0.1
   end
   if level lt late - 0.1
+    let level = late - 0.1
+  end
+  * A floating ladder restarts 100 mV lower with every node at its share of
+  * STORE, so that the pump approaches its level from below
+  if idle gt 0
     let level = late - 0.1
   end
   if level gt 1.41
@@ -261,6 +292,9 @@ while pass lt max_passes
   let index = 0
   foreach name ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7 ic8
     let ic = profile[index] * scale
+    if idle gt 0
+      let ic = level * (index + 1) / 10
+    end
     alterparam $name = $&ic
     let index = index + 1
   end
