@@ -13,7 +13,7 @@ setup: build/venv/.ready
 
 build/venv/.ready: Makefile
 	/usr/bin/python3 -m venv build/venv
-	build/venv/bin/pip install --quiet numpy==2.4.6 pytest==9.2.0 klayout==0.30.12
+	build/venv/bin/pip install --quiet numpy==2.4.6 pytest==9.2.0 klayout==0.30.12 matplotlib==3.11.2
 	touch $@
 
 # whole macro at the typical corner
@@ -79,14 +79,21 @@ run-crossings: setup
 	  signoff sim crossings/passives.toml $$bench --corner fast_wcs,slow_bcs --samples 0 --out build/signoff/crossings.$$bench.passives; \
 	done
 
-# datasheet table from the last whole sign-off run
+# doc/datasheet.md and doc/datasheet_table.md from the last whole sign-off run
+# in build/signoff, named by RUN_NAME ("make datasheet RUN_NAME='...'")
+RUN_NAME ?= the last whole sign-off run (make test)
 datasheet: setup
-	$(PYTHON) scripts/datasheet.py build/signoff/skov_harvest/spec/values.csv "signoff run signoff/skov_harvest.toml"
+	$(PYTHON) scripts/datasheet.py "$(RUN_NAME)"
 
-# README plots from the recorded runs of run-top-cpu and run-trim-codes
+# plots from the recorded runs and from the model bench of the last whole run
 plots: setup
-	build/venv/bin/pip install --quiet matplotlib==3.11.2
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py --run "$(RUN_NAME)"
+
+# release and disconnect levels at typ against temperature, kept in doc/release_temp.csv
+.PHONY: run-release-temp
+run-release-temp: setup
+	$(SIM) thr --corner typ --samples 0 --at temp=0,35,70 -j 2 --out build/runs/release_temp
+	$(PYTHON) scripts/plots.py record-release-temp build/runs/release_temp/spec/values.csv doc/release_temp.csv
 
 # rect and iq at fast_hot on the schematic with the pump's vertical PNPs
 .PHONY: run-pnp run-rect-halving

@@ -1,13 +1,20 @@
-"""Datasheet table from the figures of a whole sign-off run."""
+"""Datasheet from a whole sign-off run."""
 
+import argparse
 import csv
+import hashlib
+import json
 import math
+import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ", "slow_cold", "fast_hot")
+MACRO = "skov_harvest"
+CORE = "rect_core"
 
 # signoff's netlist column. In this project a cell's configured netlist is
 # always its extracted layout, so "configured" reads as extracted.
@@ -19,46 +26,394 @@ MODEL_BENCH = "model"
 MACRO_BENCHES = ("thr", "iq", "ramp", "on", "top")
 MACRO_VIEW = "schematic wake path, extracted core"
 
+# signoff's item status, as the datasheet words it
+STATUS = {"pass": "met", "fail": "missed", "pending": "missed, pending", "stretch": "printed", "n/a": "not applicable"}
+
+# Files that the model bench leaves in each corner's run folder
+MODEL_FILES = {
+    "curve.csv": ("peak_mv", "vout_model_v", "vout_core_v"),
+    "iv.csv": ("position", "ladder_v", "vd_v", "i_a"),
+    "cold.csv": ("t_us", "store_v", "vload_v"),
+}
+MODEL_FIGURES = ("eta_pct", "err_pct", "t_cold_us")
+CORE_PEAKS_MV = (250, 300, 350)
+ETA_SWING_V = 0.1
+POSITIONS = 10
+
+INTRO = (
+    "SKOV-HARVEST is the RF energy-harvesting front end of a batteryless 915 MHz sensor tag on IHP SG13G2. "
+    "A five-stage Dickson pump of PMOS quasi-diodes, each in its own n-well biased from the pump ladder, "
+    "rectifies 350 mV peak at the pump input into the storage node STORE, which must hold at least 1.2 V "
+    "at 1 uA. A nanoamp wake-up path with a trimmed release level of 1.00 V keeps the sensor core's rail "
+    "VLOAD off until STORE can carry it, and then switches it on through an hv PMOS header. The macro has "
+    "one supply, STORE, and no clocked logic. The 50 ohm source reaches the pump through an off-chip "
+    "L-match whose inductor has a Q of 30.")
+
+PORTS = """| port | direction | function |
+|---|---|---|
+| RF | input | pump input, fed from the antenna through the off-chip L-match |
+| STORE | supply | storage node and the macro's only supply, 0 to 1.4 V, 1 nF off chip |
+| VLOAD | output | the sensor core's rail, switched from STORE |
+| T0 to T3 | input | static trim straps, tied to STORE (one) or VSS (zero); T0 is the least significant |
+| VSS | ground | substrate and ground |
+"""
+
 
 class DatasheetError(Exception):
     pass
 
 
+def report(message):
+    print(f"datasheet: {message}", flush=True)
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def need_file(path, what=""):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} does not exist{what}")
+    return path
+
+
+# Configurations
+
+def read_toml(path):
+    try:
+        return tomllib.loads(need_file(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 def read_rows(path):
     """The [[spec]] rows of the locked limits, in their order."""
-    try:
-        rows = tomllib.loads(Path(path).read_text())["spec"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: no [[spec]] rows ({error})") from None
+    rows = read_toml(path).get("spec")
+    if not rows:
+        raise DatasheetError(f"{path}: no [[spec]] rows")
     return rows
 
 
+def read_own_rows(path):
+    """The project's own [[spec]] rows of a configuration, marked as such."""
+    return [dict(row, own=True) for row in read_toml(path).get("spec", [])]
+
+
+def read_corners(path):
+    corners = read_toml(path).get("corner")
+    if not corners:
+        raise DatasheetError(f"{path}: no [[corner]]")
+    return {corner["name"]: corner for corner in corners}
+
+
+def bench_of(row):
+    return row.get("figure", "").split(".")[0]
+
+
+def row_corners(row, corners):
+    return tuple(row.get("corners", corners))
+
+
+# Sign-off output
+
 def read_values(path):
     """{row: [(where, value, netlist)]} from signoff's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} does not exist; run signoff first")
+    path = need_file(path, "; run signoff first")
     found = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise DatasheetError(f"{path} lacks the columns row, where, value and netlist")
         for line in reader:
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path}: {line['row']} has the value {line['value']!r}") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}: {line['row']} is not finite")
+            value = number(line["value"], f"{path}: {line['row']} at {line['where']}")
             if line["netlist"] not in VIEWS:
                 raise DatasheetError(f"{path}: {line['row']} has the netlist {line['netlist']!r}")
             found.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
     return found
 
 
+def read_report(path):
+    """signoff's report.json, with its checks and figures."""
+    path = need_file(path, "; run signoff first")
+    try:
+        data = json.loads(path.read_text())
+        data["checks"]["spec"]["items"]
+        data["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} is not a report of a whole run with a spec check ({error})") from None
+    return data
+
+
+def spec_status(data, path):
+    """{row: (status, text)} of the spec check."""
+    found = {}
+    for item in data["checks"]["spec"]["items"]:
+        if item.get("status") not in STATUS:
+            raise DatasheetError(f"{path}: row {item.get('name')} has the status {item.get('status')!r}")
+        found[item["name"]] = (item["status"], item.get("text", ""))
+    return found
+
+
+def report_figure(data, name, path):
+    if name not in data["figures"]:
+        raise DatasheetError(f"{path} has no figure {name}")
+    return number(data["figures"][name], f"{path}: {name}")
+
+
+def check_input(data, path, name, file):
+    """Fail unless the run read exactly this file."""
+    recorded = data.get("inputs", {}).get(name)
+    if recorded is None:
+        raise DatasheetError(f"{path} does not list {name} among the run's inputs")
+    if hashlib.sha256(need_file(file).read_bytes()).hexdigest() != recorded:
+        raise DatasheetError(f"{file} is not the file that the run read as {name}; run the sign-off again")
+
+
+def read_log(path, names):
+    """{name: value} of the 'name = number' lines of a run's log."""
+    path = need_file(path)
+    found = {}
+    for number_, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = re.match(r"\s*(\w+)\s*=\s*(\S*)", line)
+        if not match or match[1] not in names:
+            continue
+        if match[1] in found:
+            raise DatasheetError(f"{path}:{number_}: {match[1]} is printed more than once")
+        found[match[1]] = number(match[2], f"{path}:{number_}: {match[1]}")
+    return found
+
+
+def need_figures(path, found, names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def measured_at(rows, values, bench, corner):
+    """{figure name: (value, netlist)} that the bench's rows have at the corner."""
+    found = {}
+    for row in rows:
+        if bench_of(row) != bench:
+            continue
+        for where, value, netlist in values.get(row["name"], []):
+            if where == corner:
+                found[row["figure"].split(".", 1)[1]] = (value, netlist)
+    return found
+
+
+def agree(path, log, measured):
+    """Fail unless the log prints the figures that signoff took from it."""
+    for name, (value, _) in measured.items():
+        printed = need_figures(path, log, (name,))[name]
+        if not math.isclose(printed, value, rel_tol=1e-3, abs_tol=1e-12):
+            raise DatasheetError(f"{path} prints {name} = {printed:g}, but the run's values hold {value:g}")
+
+
+# Match and rule margins
+
+def read_match(path):
+    """Match loss and pump input impedance from the header that scripts/match.py writes."""
+    lines = need_file(path).read_text().splitlines()
+    header = [line for line in lines if line.startswith("*")]
+    if not any("Generated by scripts/match.py" in line for line in header):
+        raise DatasheetError(f"{path} was not written by scripts/match.py")
+    loss = [re.search(r"match loss (\S+) dB", line) for line in header]
+    loss = [found[1] for found in loss if found]
+    source = [re.search(r"Extracted pump input at (\w+), .*: (\S+) (\S+)j ohm", line) for line in header]
+    source = [found for found in source if found]
+    if len(loss) != 1 or len(source) != 1:
+        raise DatasheetError(f"{path}: the header lacks its match loss or its pump input impedance")
+    found = source[0]
+    return {"loss_db": number(loss[0], f"{path}: match loss"), "corner": found[1],
+            "impedance": complex(number(found[2], f"{path}: resistance"), number(found[3], f"{path}: reactance"))}
+
+
+def run_margins(gds):
+    """Output of scripts/rule_margins.py on the core's GDS."""
+    need_file(gds)
+    command = [sys.executable, str(ROOT / "scripts" / "rule_margins.py"), str(gds), "--cell", CORE]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"rule_margins.py failed on {gds}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def read_margins(text):
+    """[(rule, requirement, found, margin)] from the output of scripts/rule_margins.py."""
+    figures, rules = {}, []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if not line.startswith("rule_margins: "):
+            match = re.fullmatch(r"(\S+)_(space|distance|margin)_um = (\S+)", line)
+            if not match:
+                raise DatasheetError(f"rule margins: cannot read the line {line!r}")
+            figures[(match[1], match[2])] = number(match[3], f"rule margins: {match[1]}")
+            continue
+        message = line[len("rule_margins: "):]
+        wide = re.fullmatch(r"(\S+) \((.+)\): (.+)", message)
+        if message.startswith("measuring cell ") or message.endswith(": no shapes"):
+            continue
+        if message == "no N+ Activ lies outside an n-well, so LU.b has nothing to measure":
+            rules.append(("LU.b", "N+ within 20 um of a substrate tie", "no N+ outside an n-well", "nothing to measure"))
+        elif message.startswith("LU.b: N+ lies at most "):
+            limit = re.search(r"limit (\S+) um$", message)
+            if not limit:
+                raise DatasheetError(f"rule margins: cannot read the line {line!r}")
+            rules.append(("LU.b", f"N+ within {limit[1]} um of a substrate tie", ("LU.b", "distance"), ("LU.b", "margin")))
+        elif "the kit's rule deck has no wide-line rule" in message:
+            rules.append((message.split(":")[0], "no wide-line rule in the kit's deck", "not measured", ""))
+        elif wide:
+            rule, terms, result = wide.groups()
+            space = re.match(r"(\S+) um beside", terms)
+            within = re.fullmatch(r"no neighbour within (\S+) um", result)
+            if result.startswith("closest "):
+                rules.append((rule, terms, (rule, "space"), (rule, "margin")))
+            elif within and space:
+                reach = number(within[1], f"rule margins: {rule}")
+                rules.append((rule, terms, f"none within {reach:g} um",
+                              f"more than {reach - number(space[1], rule):.2f} um"))
+            elif result == "no line is that wide":
+                rules.append((rule, terms, "no line that wide", ""))
+            else:
+                raise DatasheetError(f"rule margins: cannot read the line {line!r}")
+        else:
+            raise DatasheetError(f"rule margins: cannot read the line {line!r}")
+    if not rules:
+        raise DatasheetError("rule margins: the output names no rule")
+
+    # Take the numbers from the figure lines, which every measured rule must have
+    table = []
+    for rule, terms, found, margin in rules:
+        if isinstance(found, tuple):
+            if found not in figures or margin not in figures:
+                raise DatasheetError(f"rule margins: {rule} is measured but its figures are not printed")
+            found, margin = f"{figures.pop(found):.3f} um", f"{figures.pop(margin):.3f} um"
+        table.append((rule, terms, found, margin))
+    if figures:
+        raise DatasheetError(f"rule margins: figures of no measured rule: {sorted(figures)}")
+    return table
+
+
+# Model bench files
+
+def read_table_csv(path, columns, optional=()):
+    """{column: [value or None]} of a CSV file with exactly these columns."""
+    path = need_file(path, "; the model bench leaves it in each corner's run folder")
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header is None or tuple(name.strip() for name in header) != columns:
+            raise DatasheetError(f"{path}: the columns are {header}, not {', '.join(columns)}")
+        table = {name: [] for name in columns}
+        for line_number, line in enumerate(reader, 2):
+            if not line:
+                continue
+            if len(line) != len(columns):
+                raise DatasheetError(f"{path}:{line_number}: {len(line)} values for {len(columns)} columns")
+            for name, text in zip(columns, line):
+                if not text.strip() and name in optional:
+                    table[name].append(None)
+                else:
+                    table[name].append(number(text, f"{path}:{line_number}: {name}"))
+    if len(table[columns[0]]) < 2:
+        raise DatasheetError(f"{path} holds fewer than two lines of figures")
+    return table
+
+
+def check_range(path, name, values, low, high, hint):
+    outside = [value for value in values if value is not None and not low <= value <= high]
+    if outside:
+        raise DatasheetError(f"{path}: {name} of {outside[0]:g} lies outside {low:g} to {high:g} ({hint})")
+
+
+def rising(path, name, values):
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise DatasheetError(f"{path}: {name} does not rise from line to line")
+
+
+def read_curve(path):
+    """Rectifier output at 1 uA against RF peak, model and extracted core."""
+    table = read_table_csv(path, MODEL_FILES["curve.csv"], optional=("vout_core_v",))
+    rising(path, "peak_mv", table["peak_mv"])
+    check_range(path, "peak_mv", table["peak_mv"], 50, 1000, "millivolts expected")
+    for name in ("vout_model_v", "vout_core_v"):
+        check_range(path, name, table[name], -0.1, 2.0, "volts expected")
+    for peak in CORE_PEAKS_MV:
+        near = [core for mv, core in zip(table["peak_mv"], table["vout_core_v"]) if abs(mv - peak) < 0.5]
+        if not near or near[0] is None:
+            raise DatasheetError(f"{path}: no extracted core figure at {peak} mV peak")
+    return table
+
+
+def read_iv(path):
+    """{(position, ladder_v): (vd_v, i_a)} of the quasi-diode sweeps."""
+    table = read_table_csv(path, MODEL_FILES["iv.csv"])
+    check_range(path, "vd_v", table["vd_v"], -1.0, 1.0, "volts expected")
+    check_range(path, "i_a", table["i_a"], -0.01, 0.01, "amperes expected")
+    check_range(path, "ladder_v", table["ladder_v"], 0.0, 2.0, "volts expected")
+    sweeps = {}
+    for position, ladder, vd, current in zip(table["position"], table["ladder_v"], table["vd_v"], table["i_a"]):
+        if position != int(position) or not 1 <= position <= POSITIONS:
+            raise DatasheetError(f"{path}: position {position:g} is not one of 1 to {POSITIONS}")
+        sweep = sweeps.setdefault((int(position), ladder), ([], []))
+        sweep[0].append(vd)
+        sweep[1].append(current)
+    if {position for position, _ in sweeps} != set(range(1, POSITIONS + 1)):
+        raise DatasheetError(f"{path}: the sweeps do not cover the {POSITIONS} ladder positions")
+    for key, (vd, _) in sweeps.items():
+        rising(path, f"vd_v of position {key[0]} at {key[1]:g} V", vd)
+        if vd[0] > -ETA_SWING_V or vd[-1] < ETA_SWING_V:
+            raise DatasheetError(f"{path}: the sweep of position {key[0]} at {key[1]:g} V "
+                                 f"does not span -{ETA_SWING_V:g} to {ETA_SWING_V:g} V")
+    return sweeps
+
+
+def eta(vd, current, swing=ETA_SWING_V):
+    """IF/(IF+|IR|) at +-swing, vd anode minus cathode and current from anode to cathode."""
+    forward = float(_interpolate(swing, vd, current))
+    reverse = float(_interpolate(-swing, vd, current))
+    if forward <= 0 or reverse >= 0:
+        raise DatasheetError(f"the sweep carries {forward:.3g} A at +{swing:g} V and {reverse:.3g} A "
+                             f"at -{swing:g} V, which is no diode forward and reverse")
+    return forward / (forward - reverse)
+
+
+def _interpolate(x, xs, ys):
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            fraction = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + fraction * (ys[index] - ys[index - 1])
+    raise DatasheetError(f"{x:g} V lies outside the sweep")
+
+
+def read_cold(path):
+    """The model's cold start into 1 nF: time, STORE and VLOAD."""
+    table = read_table_csv(path, MODEL_FILES["cold.csv"])
+    rising(path, "t_us", table["t_us"])
+    check_range(path, "t_us", table["t_us"], 0, 1e6, "microseconds expected")
+    for name in ("store_v", "vload_v"):
+        check_range(path, name, table[name], -0.1, 2.0, "volts expected")
+    return table
+
+
+# Text
+
+def fmt(value):
+    return f"{value:.4g}"
+
+
 def view(row, netlist):
     """Schematic, extracted or model, for one figure of a row."""
-    bench = row.get("figure", "").split(".")[0]
+    bench = bench_of(row)
     if bench == MODEL_BENCH:
         return f"model against {VIEWS[netlist]}"
     if bench in MACRO_BENCHES and netlist == "schematic":
@@ -85,40 +440,53 @@ def views_of(row, figures):
     return sorted({view(row, netlist) for _, _, netlist in figures})
 
 
-def corner_text(row, figures, corner, mixed=False):
+def corner_text(row, figures, corner, mixed=False, corners=CORNERS):
+    if corner not in row_corners(row, corners):
+        return "-"
     chosen = [figure for figure in figures if figure[0].split()[0] == corner]
     values = [value for _, value, _ in chosen]
     if not values:
-        return ""
+        return "not measured"
     if len(values) == 1:
-        text = f"{values[0]:.4g}"
+        text = fmt(values[0])
     else:
         kind = "samples" if any("sample" in where for where, _, _ in chosen) else "values"
-        text = f"{min(values):.4g} to {max(values):.4g} ({len(values)} {kind})"
+        text = f"{fmt(min(values))} to {fmt(max(values))} ({len(values)} {kind})"
     if mixed:
         text += " (" + ", ".join(views_of(row, chosen)) + ")"
     return text
 
 
-def table(rows, values):
-    lines = ["| Row | Limit | Unit | View | typ | slow_cold | fast_hot | Worst | Status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+def status_text(row, statuses):
+    """signoff's verdict on the row, or 'not measured' where it printed no figure."""
+    if row["name"] not in statuses:
+        raise DatasheetError(f"the run's spec check has no item for the row {row['name']}")
+    status, _ = statuses[row["name"]]
+    text = STATUS[status]
+    if row.get("stretch") and status != "stretch":
+        text += " (stretch)"
+    return text
+
+
+def table(rows, values, statuses=None, corners=CORNERS):
+    lines = ["| Row | Limit | Unit | View | " + " | ".join(corners) + " | Worst | Status |",
+             "|---|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         figures = values.get(row["name"], [])
         views = views_of(row, figures)
         mixed = len(views) > 1
-        cells = [corner_text(row, figures, corner, mixed) for corner in CORNERS]
+        cells = [corner_text(row, figures, corner, mixed, corners) for corner in corners]
         if figures:
             where, value, netlist = worst(row, figures)
-            met = all(margin(row, number) >= 0 for _, number, _ in figures)
-            status = "printed" if row.get("stretch") else "met" if met else "missed"
-            worst_text = f"{value:.4g} at {where}" + (f" ({view(row, netlist)})" if mixed else "")
+            worst_text = f"{fmt(value)} at {where}" + (f" ({view(row, netlist)})" if mixed else "")
+            if "min" not in row and "max" not in row:
+                worst_text = "-"
+            status = status_text(row, statuses) if statuses is not None else ""
         else:
-            status, worst_text = "not measured", ""
-        if row.get("stretch") and figures:
-            status += " (stretch)"
-        view_text = "mixed" if mixed else "".join(views)
-        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {view_text} | "
+            worst_text, status = "-", "not measured"
+        name = row["name"] + (" (own)" if row.get("own") else "")
+        view_text = "mixed" if mixed else "".join(views) or "-"
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {view_text} | "
                      + " | ".join(cells) + f" | {worst_text} | {status} |")
     return "\n".join(lines) + "\n"
 
@@ -144,24 +512,295 @@ def provenance(rows, values):
     return "Figures are from " + (", " if len(parts) > 2 else " ").join(parts) + "."
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: datasheet.py VALUES_CSV RUN_NAME", file=sys.stderr)
-        return 2
-    print(f"datasheet: reading {argv[1]}")
+def figure_table(lines, corners):
+    """Markdown table of (figure, {corner: text}, view, source)."""
+    out = ["| Figure | " + " | ".join(corners) + " | View | Source |",
+           "|---|" + "---|" * len(corners) + "---|---|"]
+    for name, cells, view_text, source in lines:
+        out.append(f"| {name} | " + " | ".join(cells.get(corner, "-") for corner in corners)
+                   + f" | {view_text} | {source} |")
+    return "\n".join(out) + "\n"
+
+
+# Collection
+
+class Run:
+    """Everything that the datasheet reads from one whole run."""
+
+    def __init__(self, build, gds, margins=None, root=ROOT, match=None):
+        self.build = Path(build)
+        self.macro_spec = self.build / MACRO / "spec"
+        signoff = root / "signoff"
+        self.corners = tuple(read_corners(signoff / f"{MACRO}.limits.toml"))
+        self.rows = read_rows(signoff / f"{MACRO}.limits.toml") + read_own_rows(signoff / f"{MACRO}.toml")
+        self.core_rows = read_rows(signoff / f"{CORE}.limits.toml") + read_own_rows(signoff / f"{CORE}.toml")
+        self.corner_vdd = {name: corner["vdd"] for name, corner in read_corners(signoff / f"{MACRO}.limits.toml").items()}
+
+        report("reading the macro's run")
+        self.values = read_values(self.macro_spec / "values.csv")
+        macro_report = self.build / MACRO / "report.json"
+        self.macro_data = read_report(macro_report)
+        self.statuses = spec_status(self.macro_data, macro_report)
+
+        report("reading the core's run")
+        self.core_values = read_values(self.build / CORE / "spec" / "values.csv")
+        core_report = self.build / CORE / "report.json"
+        self.core_data = read_report(core_report)
+        self.core_statuses = spec_status(self.core_data, core_report)
+        self.area = report_figure(self.core_data, f"{CORE}.area_um2", core_report)
+        self.wiring = report_figure(self.core_data, f"{CORE}.wiring_fF", core_report)
+
+        report("reading the match")
+        match_file = match or root / "benches" / "match.inc"
+        check_input(self.macro_data, macro_report, "benches/match.inc", match_file)
+        self.match = read_match(match_file)
+
+        report("reading the rule margins")
+        if margins is None:
+            check_input(self.core_data, core_report, f"build/gds/{CORE}.gds", gds)
+            margins = run_margins(gds)
+        self.margins = read_margins(margins)
+
+        report("reading the benches' logs")
+        self.rect = self.bench_logs("rect", ("pav_dbm", "rf_peak_mv"))
+        self.iq = self.iq_logs()
+        self.model = self.model_files()
+
+    def log_path(self, bench, corner):
+        return self.macro_spec / bench / corner / "run.log"
+
+    def bench_logs(self, bench, names):
+        """{corner: (figures, view) or None where the bench's rows were left unmeasured}."""
+        found = {}
+        for corner in self.corners:
+            measured = measured_at(self.rows, self.values, bench, corner)
+            if not measured:
+                found[corner] = None
+                continue
+            path = self.log_path(bench, corner)
+            figures = read_log(path, set(names) | set(measured))
+            agree(path, figures, measured)
+            need_figures(path, figures, names)
+            found[corner] = (figures, view({"figure": f"{bench}.x"}, next(iter(measured.values()))[1]))
+        return found
+
+    def iq_logs(self):
+        """Quiescent current and hold-up time at each corner where iq ran."""
+        found = {}
+        for corner in self.corners:
+            path = self.log_path("iq", corner)
+            if not path.parent.is_dir():
+                continue
+            measured = measured_at(self.rows, self.values, "iq", corner)
+            if not measured:
+                found[corner] = None
+                continue
+            figures = read_log(path, {"i_na", "t_hold_us"} | set(measured))
+            agree(path, figures, measured)
+            need_figures(path, figures, ("i_na",))
+            if "t_hold_us" not in figures:
+                late = re.search(r"no disconnect within (\d+) us of the feed stopping", path.read_text())
+                if not late:
+                    raise DatasheetError(f"{path} prints no t_hold_us and no reason for it")
+                figures["t_hold_late_us"] = float(late[1])
+            found[corner] = (figures, view({"figure": "iq.x"}, next(iter(measured.values()))[1]))
+        if not found:
+            raise DatasheetError(f"{self.macro_spec / 'iq'} holds no corner's run")
+        return found
+
+    def model_files(self):
+        """{corner: {...}} from the model bench, which the model rows need at each of their corners."""
+        model_rows = [row for row in self.rows if bench_of(row) == MODEL_BENCH]
+        if not model_rows:
+            return {}
+        found = {}
+        for corner in sorted({corner for row in model_rows for corner in row_corners(row, self.corners)},
+                             key=self.corners.index):
+            folder = self.macro_spec / MODEL_BENCH / corner
+            if not folder.is_dir():
+                raise DatasheetError(f"{folder} does not exist, and the specification's model rows need the "
+                                     f"model bench's curve.csv, iv.csv and cold.csv there")
+            entry = {"curve": read_curve(folder / "curve.csv"), "iv": read_iv(folder / "iv.csv"),
+                     "cold": read_cold(folder / "cold.csv")}
+            measured = measured_at(self.rows, self.values, MODEL_BENCH, corner)
+            if measured:
+                path = folder / "run.log"
+                entry["figures"] = read_log(path, set(MODEL_FIGURES) | set(measured))
+                agree(path, entry["figures"], measured)
+                need_figures(path, entry["figures"], MODEL_FIGURES)
+            found[corner] = entry
+        return found
+
+
+# Document
+
+def other_figures(run, name):
+    corners = run.corners
+    lines = []
+
+    cells, views = {}, set()
+    for corner, entry in run.rect.items():
+        if entry is None:
+            cells[corner] = "not measured"
+            continue
+        figures, view_text = entry
+        cells[corner] = f"{figures['pav_dbm']:.2f} dBm at {figures['rf_peak_mv']:.1f} mV peak"
+        views.add(view_text)
+    lines.append(("Available source power for 350 mV peak at the pump input (sensitivity)", cells,
+                  ", ".join(sorted(views)) or "-", f"rect bench, {name}"))
+
+    current, hold, views = {}, {}, set()
+    for corner in corners:
+        if corner not in run.iq:
+            current[corner] = hold[corner] = "not run"
+            continue
+        entry = run.iq[corner]
+        if entry is None:
+            current[corner] = hold[corner] = "not measured"
+            continue
+        figures, view_text = entry
+        views.add(view_text)
+        current[corner] = f"{figures['i_na']:.1f} nA at {run.corner_vdd[corner]:g} V"
+        hold[corner] = (f"{figures['t_hold_us']:.0f} us" if "t_hold_us" in figures
+                        else f"more than {figures['t_hold_late_us']:.0f} us")
+    view_text = ", ".join(sorted(views)) or "-"
+    lines.append(("Current into STORE at the corner's level, core idle, RF off", current, view_text,
+                  f"iq bench, {name}"))
+    lines.append(("Hold-up time of 1 nF into the 1 uA core after the feed stops", hold, view_text,
+                  f"iq bench, {name}"))
+
+    if run.model:
+        etas = {}
+        for corner in corners:
+            entry = run.model.get(corner)
+            etas[corner] = f"{entry['figures']['eta_pct']:.1f} %" if entry and "figures" in entry else "not measured"
+        lines.append(("Quasi-diode eta of the model's diode law (eta_pct)", etas, "model", f"model bench, {name}"))
+
+    return figure_table(lines, corners)
+
+
+def single_figures(run, name):
+    """Figures that hold at every corner: the match and the drawn core."""
+    match = run.match
+    impedance = match["impedance"]
+    sign = "-" if impedance.imag < 0 else "+"
+    lines = ["| Figure | Value | View | Source |", "|---|---|---|---|",
+             f"| Match loss, inductor Q of 30 | {match['loss_db']:.2f} dB | extracted, at {match['corner']} | "
+             f"`make match` (pump input {impedance.real:.4g} {sign} j{abs(impedance.imag):.4g} ohm), "
+             "the match that the run used at every corner |",
+             f"| Area of the drawn core | {run.area:.0f} um2 | extracted | LVS of the rect_core sign-off, {name} |",
+             f"| Wiring capacitance of the core | {run.wiring:.0f} fF | extracted | "
+             f"extraction of the rect_core sign-off, {name} |"]
+    return "\n".join(lines) + "\n"
+
+
+def model_table(run, name):
+    if not run.model:
+        return ""
+    lines = ["| Corner | " + " | ".join(f"{peak} mV peak" for peak in CORE_PEAKS_MV) + " |",
+             "|---|" + "---|" * len(CORE_PEAKS_MV)]
+    for corner, entry in run.model.items():
+        curve = entry["curve"]
+        cells = []
+        for peak in CORE_PEAKS_MV:
+            index = next(index for index, mv in enumerate(curve["peak_mv"]) if abs(mv - peak) < 0.5)
+            cells.append(f"{curve['vout_model_v'][index]:.3f} V model, {curve['vout_core_v'][index]:.3f} V extracted")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return ("Rectifier output at 1 uA from the model and from the extracted core, model bench of "
+            f"{name}:\n\n" + "\n".join(lines) + "\n")
+
+
+def margins_table(run):
+    lines = ["| Rule | Requirement | Found | Margin |", "|---|---|---|---|"]
+    for rule, terms, found, margin_text in run.margins:
+        lines.append(f"| {rule} | {terms} | {found} | {margin_text or '-'} |")
+    return "\n".join(lines) + "\n"
+
+
+def render_table(run, name):
+    """The specification rows alone, for the README."""
+    return (f"<!-- Generated by scripts/datasheet.py from {name}; do not edit, run make datasheet. -->\n\n"
+            + provenance(run.rows, run.values) + "\n\n" + table(run.rows, run.values, run.statuses, run.corners))
+
+
+def render(run, name):
+    """The datasheet's text; its first line says what wrote it and from which run."""
+    corners = run.corners
+    parts = [
+        f"<!-- Generated by scripts/datasheet.py from {name}; do not edit, run make datasheet. -->",
+        "",
+        "# SKOV-HARVEST datasheet",
+        "",
+        INTRO,
+        "",
+        f"Every figure below comes from {name} unless its line names another source, and each says "
+        "whether it is from the schematic, the extracted layout or the model.",
+        "",
+        "## Ports",
+        "",
+        PORTS,
+        "## Specification rows",
+        "",
+        provenance(run.rows, run.values) + " The status is the sign-off's verdict on each row. \"not measured\" "
+        "means that the run printed no figure for the row at that corner, and a dash marks a corner at which "
+        "the row does not apply. Rows marked (own) are the project's own.",
+        "",
+        table(run.rows, run.values, run.statuses, corners),
+        "## Drawn rectifier core",
+        "",
+        "The rect_core sign-off judges the drawn core on its own, with its DRC, LVS and extraction, and "
+        "simulates the rect bench on the extracted netlist.",
+        "",
+        table(run.core_rows, run.core_values, run.core_statuses, corners),
+        "## Other figures",
+        "",
+        "These figures are no rows of the specification. Where a figure is given at one corner only, it was "
+        "made there alone.",
+        "",
+        other_figures(run, name),
+        single_figures(run, name),
+    ]
+    model = model_table(run, name)
+    if model:
+        parts += ["## Model against the extracted core", "", model]
+    parts += [
+        "## Rule margins",
+        "",
+        "scripts/rule_margins.py measures two of the kit's rules on the GDS that the rect_core sign-off "
+        "judged (drawn layout). The sign-off's DRC remains the rule gate.",
+        "",
+        margins_table(run),
+    ]
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="name of the run, for the first line and every figure's source")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder that holds the run's skov_harvest and rect_core outputs")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / f"{CORE}.gds")
+    parser.add_argument("--match", type=Path, default=ROOT / "benches" / "match.inc")
+    parser.add_argument("--margins", type=Path, help="saved output of scripts/rule_margins.py, in place of a run")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--table", type=Path, default=ROOT / "doc" / "datasheet_table.md",
+                        help="file for the specification rows alone")
+    arguments = parser.parse_args(argv)
+
+    report(f"reading the run in {arguments.build}")
     try:
-        rows = read_rows(ROOT / "signoff" / "skov_harvest.limits.toml")
-        values = read_values(argv[1])
-        text = table(rows, values)
+        margins = need_file(arguments.margins).read_text() if arguments.margins else None
+        run = Run(arguments.build, arguments.gds, margins, match=arguments.match)
+        text = render(run, arguments.run)
+        rows = render_table(run, arguments.run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    output = ROOT / "doc" / "datasheet_table.md"
-    output.write_text("<!-- Generated by scripts/datasheet.py from " + argv[2] + "; do not edit. -->\n\n"
-                      + provenance(rows, values) + "\n\n" + text)
-    print(f"datasheet: wrote {output}")
+    arguments.output.write_text(text)
+    arguments.table.write_text(rows)
+    report(f"wrote {arguments.output} and {arguments.table}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

@@ -1,8 +1,10 @@
-"""Plots for the README from recorded runs."""
+"""Plots from recorded runs."""
 
+import argparse
 import csv
 import re
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -12,11 +14,37 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "signoff"
+DOC = ROOT / "doc"
+RELEASE_TEMP_COLUMNS = ("temp_c", "release_v", "disconnect_v", "hysteresis_v")
+RELEASE_TEMP_RUN = "make run-release-temp"
 
+
+class PlotError(Exception):
+    pass
+
+
+def report(message):
+    print(f"plots: {message}", flush=True)
+
+
+def run_date(path):
+    """UTC date of a run's output file."""
+    return datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+
+
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+    report(f"wrote {output}")
+
+
+# Recorded runs of the wake path
 
 def plot_top(path, output):
     """STORE and the load rail through release, from the whole-circuit bench."""
@@ -29,48 +57,228 @@ def plot_top(path, output):
     axis.plot(time[::step], table["v(xdut.out)"][::step], label="OUT", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Whole macro from RF at 350 mV peak, typ, extracted core")
+    axis.set_title(f"Whole macro from RF at 350 mV peak, typ, extracted core\n(make run-top-cpu, {run_date(path)})",
+                   fontsize=10)
     axis.legend(loc="lower right")
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output)
+
+
+def read_trim(path):
+    """Release level of each forced trim code: (codes, levels in V), codes rising."""
+    codes, levels = [], []
+    with open(datasheet.need_file(path), newline="") as stream:
+        for line in csv.DictReader(stream):
+            found = re.search(r"force_code=(\d+)", line.get("where") or "")
+            if line.get("row") == "release" and found:
+                codes.append(int(found[1]))
+                levels.append(datasheet.number(line["value"], f"{path}: code {found[1]}"))
+    if sorted(codes) != list(range(16)):
+        raise PlotError(f"{path} holds the trim codes {sorted(codes)}, not 0 to 15 once each")
+    order = np.argsort(codes)
+    return np.array(codes)[order], np.array(levels)[order]
 
 
 def plot_trim(path, output):
     """Release level at 35 C against the trim code."""
-    codes, levels = [], []
-    with open(path, newline="") as stream:
-        for line in csv.DictReader(stream):
-            found = re.search(r"force_code=(\d+)", line["where"])
-            if line["row"] == "release" and found:
-                codes.append(int(found[1]))
-                levels.append(float(line["value"]))
-    if len(codes) != 16:
-        raise SystemExit(f"plots: {path} holds {len(codes)} trim codes, not 16")
-    order = np.argsort(codes)
-    codes, levels = np.array(codes)[order], np.array(levels)[order]
+    codes, levels = read_trim(path)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(codes, levels * 1e3, "o-")
     axis.axhline(1000, color="grey", linewidth=0.8)
     axis.set_xlabel("trim code")
     axis.set_ylabel("release level (mV)")
-    axis.set_title("Release level at 35 C, typ, schematic")
+    axis.set_title(f"Release level at 35 C, typ, schematic\n(make run-trim-codes, {run_date(path)})", fontsize=10)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    save(figure, output)
 
 
-def main(argv):
-    top = Path(argv[1]) if len(argv) > 1 else BUILD / "skov_harvest.sim.top" / "spec" / "top" / "typ" / "top.dat"
-    trim = Path(argv[2]) if len(argv) > 2 else BUILD / "skov_harvest.sim.thr" / "spec" / "values.csv"
-    plot_top(top, ROOT / "doc" / "top_typ.png")
-    if trim.is_file():
-        plot_trim(trim, ROOT / "doc" / "trim_codes.png")
+def record_release_temp(values, output):
+    """Release, disconnect and hysteresis against temperature, from the thr run of run-release-temp."""
+    found = {}
+    for row, figures in datasheet.read_values(values).items():
+        if row not in ("release", "hysteresis"):
+            continue
+        for where, value, netlist in figures:
+            temperature = re.fullmatch(r"typ temp=(\S+)", where)
+            if not temperature:
+                raise PlotError(f"{values}: {row} at {where!r} is not a run at typ with a temperature")
+            key = datasheet.number(temperature[1], f"{values}: temperature")
+            if (key, row) in found:
+                raise PlotError(f"{values}: {row} appears twice at {key:g} C")
+            found[(key, row)] = (value, netlist)
+    temperatures = sorted({key for key, _ in found})
+    if len(temperatures) < 2:
+        raise PlotError(f"{values} holds {len(temperatures)} temperatures, not a sweep")
+    lines = []
+    for temperature in temperatures:
+        if (temperature, "release") not in found or (temperature, "hysteresis") not in found:
+            raise PlotError(f"{values} lacks the release or the hysteresis at {temperature:g} C")
+        release, netlist = found[(temperature, "release")]
+        hysteresis, _ = found[(temperature, "hysteresis")]
+        view = datasheet.view({"figure": "thr.v_rise"}, netlist)
+        lines.append((temperature, release, release - hysteresis, hysteresis, view))
+    views = {line[4] for line in lines}
+    header = (f"# Generated by scripts/plots.py record-release-temp from {RELEASE_TEMP_RUN} of {run_date(values)} "
+              f"(thr bench at typ, {', '.join(sorted(views))}); do not edit.\n")
+    with open(output, "w", newline="") as stream:
+        stream.write(header)
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(RELEASE_TEMP_COLUMNS)
+        for temperature, release, disconnect, hysteresis, _ in lines:
+            writer.writerow([f"{temperature:g}", f"{release:.5f}", f"{disconnect:.5f}", f"{hysteresis:.5f}"])
+    report(f"wrote {output}")
+
+
+def read_release_temp(path):
+    """(header line, {column: array}) of the committed release-against-temperature record."""
+    lines = datasheet.need_file(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("# Generated by scripts/plots.py"):
+        raise PlotError(f"{path} does not begin with its generator line")
+    reader = csv.reader(lines[1:])
+    if tuple(next(reader, ())) != RELEASE_TEMP_COLUMNS:
+        raise PlotError(f"{path}: the columns are not {', '.join(RELEASE_TEMP_COLUMNS)}")
+    rows = [[datasheet.number(text, f"{path}: {name}") for name, text in zip(RELEASE_TEMP_COLUMNS, line)]
+            for line in reader if line]
+    if len(rows) < 2 or any(len(row) != len(RELEASE_TEMP_COLUMNS) for row in rows):
+        raise PlotError(f"{path} holds no complete sweep")
+    data = {name: np.array(column) for name, column in zip(RELEASE_TEMP_COLUMNS, zip(*rows))}
+    if np.any(np.abs(data["release_v"] - data["disconnect_v"] - data["hysteresis_v"]) > 1e-4):
+        raise PlotError(f"{path}: release minus disconnect is not the hysteresis")
+    return lines[0][2:], data
+
+
+def plot_release_temp(path, output):
+    """Release and disconnect levels at typ against temperature."""
+    header, data = read_release_temp(path)
+    found = re.search(r" of (\d{4}-\d\d-\d\d) \(thr bench at typ, (.+)\)", header)
+    if not found:
+        raise PlotError(f"{path}: the generator line names no date and view")
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(data["temp_c"], data["release_v"] * 1e3, "o-", label="release")
+    axis.plot(data["temp_c"], data["disconnect_v"] * 1e3, "s-", label="disconnect")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("STORE (mV)")
+    axis.set_title("Release and disconnect levels, typ, trimmed at 35 C\n"
+                   f"({RELEASE_TEMP_RUN}, {found[1]}, {found[2]})", fontsize=10)
+    axis.legend(loc="center right")
+    axis.grid(alpha=0.3)
+    save(figure, output)
+
+
+# Model bench of a whole run
+
+def model_folders(build):
+    folder = Path(build) / datasheet.MACRO / "spec" / datasheet.MODEL_BENCH
+    return {corner: folder / corner for corner in datasheet.CORNERS if (folder / corner).is_dir()}
+
+
+def plot_curve(folders, run, output):
+    """Rectifier output against RF peak: the model's line and the extracted core's points."""
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for index, (corner, folder) in enumerate(folders.items()):
+        curve = datasheet.read_curve(folder / "curve.csv")
+        colour = f"C{index}"
+        axis.plot(curve["peak_mv"], curve["vout_model_v"], color=colour, label=f"{corner}, model")
+        points = [(mv, core) for mv, core in zip(curve["peak_mv"], curve["vout_core_v"]) if core is not None]
+        axis.plot(*zip(*points), "o", color=colour, label=f"{corner}, extracted")
+    axis.axhline(1.2, color="grey", linewidth=0.8)
+    axis.set_xlabel("RF peak at the pump input (mV)")
+    axis.set_ylabel("output at 1 uA (V)")
+    axis.set_title(f"Rectifier output, model and extracted core\n(model bench, {run})", fontsize=10)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    save(figure, output)
+
+
+def plot_iv(folders, run, output):
+    """Quasi-diode I-V of the model's sweeps at typ, with each corner's worst eta at +-100 mV."""
+    corner = "typ" if "typ" in folders else next(iter(folders))
+    sweeps = datasheet.read_iv(folders[corner] / "iv.csv")
+    notes = []
+    for name, folder in folders.items():
+        worst = min(datasheet.eta(*sweep) for sweep in datasheet.read_iv(folder / "iv.csv").values())
+        notes.append(f"{name}: worst eta {worst * 100:.1f} %")
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ladders = sorted({ladder for _, ladder in sweeps})
+    for (position, ladder), (vd, current) in sorted(sweeps.items()):
+        style = "-" if ladder == ladders[0] else "--"
+        axis.semilogy(np.array(vd) * 1e3, np.abs(current), style, color=f"C{(position - 1) % 10}", linewidth=0.8,
+                      label=f"{position}" if ladder == ladders[0] else None)
+    axis.axvline(-100, color="grey", linewidth=0.6)
+    axis.axvline(100, color="grey", linewidth=0.6)
+    axis.set_xlabel("anode minus cathode (mV)")
+    axis.set_ylabel("|current| (A)")
+    axis.set_title(f"Quasi-diode I-V at the ten ladder positions, {corner}, ladder at "
+                   f"{' and '.join(f'{ladder:g}' for ladder in ladders)} V\n(model bench, {run})", fontsize=9)
+    axis.text(0.02, 0.97, "\n".join(notes), transform=axis.transAxes, va="top", fontsize=7)
+    axis.legend(title="position", fontsize=6, title_fontsize=7, ncol=2, loc="lower right")
+    axis.grid(alpha=0.3)
+    save(figure, output)
+
+
+def plot_cold(folders, run, output):
+    """The model's cold start from 0 V into 1 nF at 350 mV peak."""
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for index, (corner, folder) in enumerate(folders.items()):
+        cold = datasheet.read_cold(folder / "cold.csv")
+        axis.plot(cold["t_us"], cold["store_v"], color=f"C{index}", label=f"{corner}, STORE")
+        axis.plot(cold["t_us"], cold["vload_v"], "--", color=f"C{index}", label=f"{corner}, VLOAD")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title(f"Cold start into 1 nF at 350 mV peak, model\n(model bench, {run})", fontsize=10)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    save(figure, output)
+
+
+def draw(build, run, doc=DOC, top=None, trim=None, release_temp=None):
+    """Every plot whose run is present; a plot whose run is absent is left as it is."""
+    top = top or Path(build) / "skov_harvest.sim.top" / "spec" / "top" / "typ" / "top.dat"
+    trim = trim or Path(build) / "skov_harvest.sim.thr" / "spec" / "values.csv"
+    release_temp = release_temp or DOC / "release_temp.csv"
+    plots = [(top, "make run-top-cpu", lambda: plot_top(top, doc / "top_typ.png")),
+             (trim, "make run-trim-codes", lambda: plot_trim(trim, doc / "trim_codes.png")),
+             (release_temp, RELEASE_TEMP_RUN, lambda: plot_release_temp(release_temp, doc / "release_temp.png"))]
+    drawn = 0
+    for source, target, plot in plots:
+        if Path(source).is_file():
+            plot()
+            drawn += 1
+        else:
+            report(f"{source} does not exist ({target}), so its plot is left as it is")
+
+    folders = model_folders(build)
+    if folders:
+        plot_curve(folders, run, doc / "rect_model.png")
+        plot_iv(folders, run, doc / "qd_iv.png")
+        plot_cold(folders, run, doc / "cold_start.png")
+        drawn += 3
     else:
-        print(f"plots: {trim} does not exist, so doc/trim_codes.png is left as it is")
+        report(f"{Path(build) / datasheet.MACRO / 'spec' / datasheet.MODEL_BENCH} holds no corner's run, "
+               "so the model's plots are left as they are")
+    return drawn
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv[:1] == ["record-release-temp"]:
+            if len(argv) != 3:
+                print("usage: plots.py record-release-temp VALUES_CSV OUTPUT_CSV", file=sys.stderr)
+                return 2
+            record_release_temp(Path(argv[1]), Path(argv[2]))
+            return 0
+        parser = argparse.ArgumentParser(description=__doc__)
+        parser.add_argument("--run", default="the last whole sign-off run",
+                            help="name of the whole run in BUILD, for the model's plots")
+        parser.add_argument("--build", type=Path, default=BUILD)
+        arguments = parser.parse_args(argv)
+        report(f"drew {draw(arguments.build, arguments.run)} plots")
+    except (PlotError, datasheet.DatasheetError, measure.MeasureError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main())
