@@ -106,16 +106,11 @@ def fit_diode(folder, vt):
     law, errors["anode"] = fit.fit_channel(v, anode[:, 2] + fit.junction(-v, *js, vt), vt, window=(0.0, 0.32))
     parameters.update(zip(("lis_anode", "c_anode", "m_anode"), law))
 
-    # well below the cathode: one law at each bias, then quadratic in the bias
-    laws = []
-    for sweep, b in zip(wells, bias):
-        v = sweep[:, 0]
-        law, errors[f"well {b:.1f}"] = fit.fit_channel(v, sweep[:, 2] + fit.junction(b, *js, vt), vt)
-        laws.append(law)
-    laws = np.array(laws)
-    for column, name in enumerate(("lis_well", "c_well", "m_well")):
-        c2, c1, c0 = np.polyfit(bias, laws[:, column], 2)
-        parameters.update({f"{name}0": c0, f"{name}1": c1, f"{name}2": c2})
+    # well below the cathode: one law quadratic in the bias, fitted to every sweep
+    family, errors["well"] = fit.fit_channel_family(
+        bias, [(sweep[:, 0], sweep[:, 2] + fit.junction(b, *js, vt)) for sweep, b in zip(wells, bias)], vt)
+    for name in ("lis", "c", "m"):
+        parameters.update({f"{name}_well{k}": family[name][k] for k in range(3)})
     return parameters, errors
 
 

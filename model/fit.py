@@ -87,3 +87,48 @@ def fit_channel(v, current, vt, window=(-0.5, 0.32)):
     if not np.all(np.isfinite(p)) or not np.isfinite(error):
         raise FitError("the channel fit did not converge")
     return tuple(float(x) for x in p), float(error)
+
+
+def fit_channel_family(biases, sweeps, vt, window=(-0.5, 0.32)):
+    """One channel law whose log prefactor l0 = lis + c/Vt, c and m are
+    quadratic in the cathode-to-well bias, fitted to every sweep at once.
+
+    Each sweep alone leaves lis and c free to trade against each other in
+    weak inversion, so separate fits do not interpolate between biases."""
+    biases = np.asarray(biases, float)
+    rows = []
+    for bias, (v, current) in zip(biases, sweeps):
+        v, current = np.asarray(v, float), np.asarray(current, float)
+        if not np.all(np.isfinite(current)):
+            raise FitError("a channel sweep is garbled")
+        use = (np.abs(v) > 0.02) & (v > window[0]) & (v < window[1])
+        if use.sum() < 10 or np.any(np.sign(current[use]) != np.sign(v[use])):
+            raise FitError(f"the channel sweep at {bias:.2f} V does not follow the sign of its voltage")
+        rows.append((np.full(use.sum(), bias), v[use], current[use]))
+    bias_all = np.concatenate([r[0] for r in rows])
+    v_all = np.concatenate([r[1] for r in rows])
+    current_all = np.concatenate([r[2] for r in rows])
+
+    # start from separate fits
+    start = []
+    for bias, (v, current) in zip(biases, sweeps):
+        (lis, c, m), _ = fit_channel(v, current, vt, window)
+        start.append((lis + c / vt, c, m))
+    start = np.array(start)
+    p0 = np.concatenate([np.polyfit(biases, start[:, column], 2)[::-1] for column in range(3)])
+
+    def law(p, bias):
+        l0 = p[0] + p[1] * bias + p[2] * bias ** 2
+        c = p[3] + p[4] * bias + p[5] * bias ** 2
+        m = p[6] + p[7] * bias + p[8] * bias ** 2
+        return l0 - c / vt, c, m
+
+    def residual(p):
+        lis, c, m = law(p, bias_all)
+        return np.log(np.abs(channel(v_all, lis, c, m, vt)) + 1e-18) - np.log(np.abs(current_all))
+
+    p, error = levenberg_marquardt(residual, p0)
+    if not np.all(np.isfinite(p)) or not np.isfinite(error):
+        raise FitError("the channel family fit did not converge")
+    lis = p[0:3] - p[3:6] / vt
+    return {"lis": tuple(lis), "c": tuple(p[3:6]), "m": tuple(p[6:9])}, float(error)
