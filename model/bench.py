@@ -80,6 +80,45 @@ def sweep_deck(header, netlist):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+# Well node of each ladder position, as a tap number (0 is VSS)
+POSITION_WELLS = (0, 0, 3, 0, 5, 2, 7, 4, 9, 6)
+IV_LEVELS = (1.2, 1.4)
+
+
+def positions_deck(header, netlist):
+    """The ten ladder positions at STORE = 1.2 and 1.4 V, anode driven above its
+    cathode tap by the same sweep, for the datasheet's I-V curves."""
+    lines = ["* Quasi-diodes at the ten ladder positions", f".include {header}", f".include {netlist}",
+             "Vdrive drive 0 0"]
+    for level_index, level in enumerate(IV_LEVELS):
+        for tap in range(1, 11):
+            lines.append(f"Vtap{level_index}_{tap} t{level_index}_{tap} 0 {tap / 10 * level}")
+        for position, well in enumerate(POSITION_WELLS, 1):
+            name = f"{level_index}_{position}"
+            well_node = "0" if well == 0 else f"t{level_index}_{well}"
+            lines += [f"Edrive{name} a{name} t{level_index}_{position} drive 0 1",
+                      f"Vsense{name} a{name} s{name} 0",
+                      f"Xpos{name} s{name} t{level_index}_{position} {well_node} qdiode"]
+    lines += [".control", "set wr_singlescale", "dc vdrive -0.3 0.3 0.01",
+              "wrdata positions.txt " + " ".join(f"i(vsense{level_index}_{position})"
+                                                  for level_index in range(len(IV_LEVELS))
+                                                  for position in range(1, 11)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_iv(folder):
+    """iv.csv: position, ladder_v, vd_v, i_a from the positions sweep."""
+    data = read_table(Path(folder) / "positions.txt", 10 * len(IV_LEVELS))
+    with open(Path(folder) / "iv.csv", "w") as stream:
+        stream.write("position,ladder_v,vd_v,i_a\n")
+        for level_index, level in enumerate(IV_LEVELS):
+            for position in range(1, 11):
+                column = 1 + level_index * 10 + position - 1
+                for vd, current in zip(data[:, 0], data[:, column]):
+                    stream.write(f"{position},{level},{vd:.4f},{current:.6e}\n")
+
+
 def fit_diode(folder, vt):
     """Channel laws of the three well connections and the well junction."""
     cathode = read_table(Path(folder) / "sweep_cathode.txt", 2)
@@ -368,6 +407,8 @@ def main():
     vt = fit.thermal_voltage(float(env["TEMP"]))
     write_spiceinit(folder, extra=[compile_model(folder, "rectifier"), compile_model(folder, "detector")])
     run_ngspice(folder, "sweep", sweep_deck(env["HEADER"], env["NETLIST"]))
+    run_ngspice(folder, "positions", positions_deck(env["HEADER"], env["NETLIST"]))
+    write_iv(folder)
     parameters, errors = fit_diode(folder, vt)
     parameters.update(ladder(folder, env["HEADER"], env["NETLIST"]))
     (folder / "parameters.txt").write_text(model_card(parameters) + "\n")

@@ -624,7 +624,8 @@ class Run:
                      "cold": read_cold(folder / "cold.csv")}
             measured = measured_at(self.rows, self.values, MODEL_BENCH, corner)
             if measured:
-                path = folder / "run.log"
+                # a command bench's output is command.log
+                path = folder / "command.log"
                 entry["figures"] = read_log(path, set(MODEL_FIGURES) | set(measured))
                 agree(path, entry["figures"], measured)
                 need_figures(path, entry["figures"], MODEL_FIGURES)

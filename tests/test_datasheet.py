@@ -374,7 +374,7 @@ def test_main_writes_both_files(run_copy, tmp_path):
     "skov_harvest/spec/values.csv", "skov_harvest/report.json", "rect_core/report.json",
     "rect_core/spec/values.csv", "skov_harvest/spec/rect/typ/run.log", "skov_harvest/spec/iq/fast_hot/run.log",
     "skov_harvest/spec/model/typ/curve.csv", "skov_harvest/spec/model/slow_cold/iv.csv",
-    "skov_harvest/spec/model/fast_hot/cold.csv", "skov_harvest/spec/model/typ/run.log", "skov_harvest/spec/model",
+    "skov_harvest/spec/model/fast_hot/cold.csv", "skov_harvest/spec/model/typ/command.log", "skov_harvest/spec/model",
 ])
 def test_a_missing_input_fails(run_copy, missing):
     print(f"run without {missing}")
@@ -403,8 +403,8 @@ def test_main_fails_without_writing(run_copy, tmp_path, capsys):
     ("iq/typ/run.log", "i_na = 1.8000000000e+02", "i_na = 1.8000000000e-01", "values hold 180"),
     ("iq/typ/run.log", "i_na = 1.8000000000e+02", "i_na = 3.6000000000e+02", "values hold 180"),
     ("iq/typ/run.log", "t_hold_us = 3.6800000000e+02\n", "", "t_hold_us"),
-    ("model/slow_cold/run.log", "eta_pct = 98.2\n", "", "eta_pct"),
-    ("model/fast_hot/run.log", "err_pct = 3.0", "err_pct = 6.0", "values hold 3"),
+    ("model/slow_cold/command.log", "eta_pct = 98.2\n", "", "eta_pct"),
+    ("model/fast_hot/command.log", "err_pct = 3.0", "err_pct = 6.0", "values hold 3"),
 ])
 def test_a_missing_or_slipped_figure_fails(run_copy, path, old, new, message):
     print(f"{path}: {old.strip()!r} becomes {new.strip()!r}")
