@@ -27,7 +27,7 @@ MACRO_BENCHES = ("thr", "iq", "ramp", "on", "top")
 MACRO_VIEW = "schematic wake path, extracted core"
 
 # signoff's item status, as the datasheet words it
-STATUS = {"pass": "met", "fail": "missed", "pending": "missed, pending", "stretch": "printed", "n/a": "not applicable"}
+STATUS = {"pass": "met", "fail": "missed"}
 
 # Files that the model bench leaves in each corner's run folder
 MODEL_FILES = {
@@ -152,12 +152,17 @@ def read_report(path):
 
 
 def spec_status(data, path):
-    """{row: (status, text)} of the spec check."""
+    """{row: verdict} of the spec check. A stretch row gates nothing, so signoff
+    gives it no item and words its verdict in a note instead."""
     found = {}
     for item in data["checks"]["spec"]["items"]:
         if item.get("status") not in STATUS:
             raise DatasheetError(f"{path}: row {item.get('name')} has the status {item.get('status')!r}")
-        found[item["name"]] = (item["status"], item.get("text", ""))
+        found[item["name"]] = STATUS[item["status"]] + (", pending" if item.get("pending") else "")
+    for note in data["checks"]["spec"].get("notes", []):
+        stretch = re.match(r"stretch row (\S+), (met|missed|not measured)\b", note)
+        if stretch:
+            found[stretch[1]] = f"{stretch[2]} (stretch)"
     return found
 
 
@@ -457,15 +462,14 @@ def corner_text(row, figures, corner, mixed=False, corners=CORNERS):
     return text
 
 
-def status_text(row, statuses):
-    """signoff's verdict on the row, or 'not measured' where it printed no figure."""
+def status_text(row, statuses, measured=True):
+    """signoff's verdict on the row; 'not measured' where it printed no figure."""
     if row["name"] not in statuses:
-        raise DatasheetError(f"the run's spec check has no item for the row {row['name']}")
-    status, _ = statuses[row["name"]]
-    text = STATUS[status]
-    if row.get("stretch") and status != "stretch":
-        text += " (stretch)"
-    return text
+        raise DatasheetError(f"the run's spec check has no item or note for the row {row['name']}")
+    verdict = statuses[row["name"]]
+    if measured:
+        return verdict
+    return "not measured" + "".join(part for part in (", pending", " (stretch)") if part in verdict)
 
 
 def table(rows, values, statuses=None, corners=CORNERS):
@@ -483,7 +487,8 @@ def table(rows, values, statuses=None, corners=CORNERS):
                 worst_text = "-"
             status = status_text(row, statuses) if statuses is not None else ""
         else:
-            worst_text, status = "-", "not measured"
+            worst_text = "-"
+            status = status_text(row, statuses, measured=False) if statuses is not None else "not measured"
         name = row["name"] + (" (own)" if row.get("own") else "")
         view_text = "mixed" if mixed else "".join(views) or "-"
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {view_text} | "
@@ -589,11 +594,10 @@ class Run:
         found = {}
         for corner in self.corners:
             path = self.log_path("iq", corner)
-            if not path.parent.is_dir():
-                continue
             measured = measured_at(self.rows, self.values, "iq", corner)
             if not measured:
-                found[corner] = None
+                if path.parent.is_dir():
+                    found[corner] = None
                 continue
             figures = read_log(path, {"i_na", "t_hold_us"} | set(measured))
             agree(path, figures, measured)
@@ -766,8 +770,8 @@ def render(run, name):
     parts += [
         "## Rule margins",
         "",
-        "scripts/rule_margins.py measures two of the kit's rules on the GDS that the rect_core sign-off "
-        "judged (drawn layout). The sign-off's DRC remains the rule gate.",
+        "scripts/rule_margins.py measures two of the kit's rules on the drawn layout, the GDS that the "
+        f"rect_core sign-off of {name} judged. The sign-off's DRC remains the rule gate.",
         "",
         margins_table(run),
     ]

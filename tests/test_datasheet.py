@@ -18,8 +18,8 @@ CURRENT = {"name": "quiescent", "figure": "iq.i_na", "max": 250, "unit": "nA"}
 EFFICIENCY = {"name": "qd_eta", "figure": "qd.eta_pct", "min": 90, "unit": "%"}
 AGREEMENT = {"name": "model_agree", "figure": "model.err_pct", "max": 5, "unit": "%"}
 COLD = {"name": "model_cold_start", "figure": "model.t_cold_us", "unit": "us", "stretch": True}
-PASSED = {"release": ("pass", ""), "quiescent": ("pass", ""), "model_agree": ("pass", ""),
-          "qd_eta": ("pass", ""), "model_cold_start": ("stretch", "")}
+PASSED = {"release": "met", "quiescent": "met", "model_agree": "met", "qd_eta": "met",
+          "model_cold_start": "met (stretch)"}
 SPEC = Path("skov_harvest") / "spec"
 
 
@@ -67,15 +67,33 @@ def test_worst_is_the_value_nearest_a_limit_in_either_order(order):
 def test_the_status_is_the_sign_off_verdict():
     print("release over its upper limit at fast_hot, missed by signoff")
     values = datasheet.read_values(CASES / "release_over.csv")
-    text = datasheet.table([RELEASE], values, {"release": ("fail", "1.15 V at fast_hot")})
+    text = datasheet.table([RELEASE], values, {"release": "missed"})
     assert "| 1.15 at fast_hot | missed |" in text
     assert "| schematic wake path, extracted core | 1 | 0.95 | 1.15 |" in text
+
+
+def test_verdicts_of_items_and_of_stretch_notes_are_read():
+    print("spec check with a pending miss and stretch rows in its notes")
+    statuses = datasheet.spec_status(json.loads((RUN / "skov_harvest" / "report.json").read_text()), "report.json")
+    assert statuses["rect_out"] == "met"
+    assert statuses["hysteresis"] == "missed"
+    assert statuses["main_slope"] == "missed, pending"
+    assert statuses["iq_hot"] == "missed (stretch)"
+    assert statuses["model_cold_start"] == "met (stretch)"
+    assert "quiescent: the specification" not in statuses
+
+
+def test_an_unknown_verdict_fails():
+    print("item status that the datasheet does not know")
+    data = {"checks": {"spec": {"items": [{"name": "release", "status": "maybe"}]}}}
+    with pytest.raises(datasheet.DatasheetError, match="maybe"):
+        datasheet.spec_status(data, "report.json")
 
 
 def test_a_row_without_a_verdict_fails():
     print("row with figures but no item in the spec check")
     values = datasheet.read_values(CASES / "release_over.csv")
-    with pytest.raises(datasheet.DatasheetError, match="no item for the row release"):
+    with pytest.raises(datasheet.DatasheetError, match="no item or note for the row release"):
         datasheet.table([RELEASE], values, {})
 
 
@@ -92,10 +110,12 @@ def test_several_values_of_one_run_are_not_called_samples():
 
 
 def test_a_row_without_values_is_not_measured():
-    print("row with no figure")
-    line = row_line(datasheet.table([CURRENT], {}, {}), "quiescent")
-    assert line.endswith("| not measured |")
+    print("row with no figure, pending and stretch")
+    line = row_line(datasheet.table([CURRENT], {}, {"quiescent": "missed, pending"}), "quiescent")
+    assert line.endswith("| - | not measured, pending |")
     assert "| not measured | not measured | not measured |" in line
+    line = row_line(datasheet.table([COLD], {}, {"model_cold_start": "not measured (stretch)"}), "model_cold_start")
+    assert line.endswith("| not measured (stretch) |")
 
 
 def test_a_corner_outside_the_row_is_a_dash_and_a_missing_one_not_measured():
@@ -111,7 +131,7 @@ def test_a_printed_row_has_no_worst():
     print("printed stretch row")
     values = {"model_cold_start": [("typ", 40.0, "configured"), ("slow_cold", 90.0, "configured")]}
     line = row_line(datasheet.table([COLD], values, PASSED), "model_cold_start")
-    assert line.endswith("| - | printed |")
+    assert line.endswith("| 40 | 90 | not measured | - | met (stretch) |")
 
 
 # Views
@@ -449,3 +469,17 @@ def test_a_changed_match_fails(run_copy):
     replace_line(run_copy / "match.inc", "12.00 dB", "12.50 dB")
     with pytest.raises(datasheet.DatasheetError, match="not the file that the run read"):
         collect(run_copy)
+
+
+def test_an_iq_figure_without_its_run_folder_fails(run_copy):
+    print("quiescent figure at typ, iq's typ folder gone")
+    shutil.rmtree(run_copy / SPEC / "iq" / "typ")
+    with pytest.raises(datasheet.DatasheetError, match="run.log"):
+        collect(run_copy)
+
+
+def test_an_iq_run_left_unmeasured_is_not_measured(run_copy):
+    print("iq ran at typ but printed nothing that signoff kept")
+    replace_line(run_copy / SPEC / "values.csv", "quiescent,typ,180.0,nA,schematic\n", "")
+    text = datasheet.render(collect(run_copy), "run")
+    assert "| not measured | not run | 3900.0 nA at 1.4 V |" in text
