@@ -134,6 +134,39 @@ at STORE = 1.2 V.
      - 312 Ohm
      - 25 s
 
+Release level against temperature
+---------------------------------
+
+``make run-release-temp`` (``signoff sim signoff/skov_harvest.toml thr
+--corner typ --samples 0 --at temp=0,35,70``), 2026-12-25 at 11:37,
+schematic wake path and extracted core, 78 s of CPU for the three runs. The
+trim search at 35 C kept code 9 in each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - release
+     - disconnect
+     - hysteresis
+   * - 0 C
+     - 988.9 mV
+     - 826.1 mV
+     - 162.7 mV
+   * - 35 C
+     - 1004.0 mV
+     - 839.1 mV
+     - 164.9 mV
+   * - 70 C
+     - 1027.1 mV
+     - 858.0 mV
+     - 169.2 mV
+
+The release level moves by -15.1 mV from 35 to 0 C and by +23.1 mV from 35
+to 70 C, inside the 60 mV that the release budget allows for drift. The
+figures are kept in ``doc/release_temp.csv`` and plotted in
+``doc/release_temp.png`` (``make plots``).
+
 Rectifier on the extracted core
 -------------------------------
 

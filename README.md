@@ -95,9 +95,20 @@ STORE within 1 mV while the pump recharges both at 3.5 mV/us.
 
 Release level at 35 C against trim code at typ (schematic, `make
 run-trim-codes`, 2026-12-25, first-cut wake path; the divider has not changed
-since). Both plots are drawn by `scripts/plots.py` (`make plots`), and
-`doc/datasheet_table.md` is written by `scripts/datasheet.py` (`make
-datasheet`) from the whole sign-off run.
+since).
+
+![Release and disconnect levels against temperature](doc/release_temp.png)
+
+Release and disconnect levels at typ, trimmed at 35 C (schematic wake path,
+extracted core, `make run-release-temp`, 2026-12-25): the release level
+moves by -15 mV to 0 C and +23 mV to 70 C.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is written by
+`scripts/datasheet.py` (`make datasheet RUN_NAME='...'`) from the whole
+sign-off run in `build/signoff`, with every row at every corner, its view and
+the figures that are no rows. The plots are drawn by `scripts/plots.py`
+(`make plots`) from the recorded runs and from the model bench of the last
+whole run.
 
 ## Model
 
