@@ -243,9 +243,9 @@ def model_card(parameters):
     return ".model rectifier_fit rectifier " + " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
 
 
-def model_deck(parameters, peaks, held=None, load=1e-6):
+def model_deck(parameters, peaks, temp, held=None, load=1e-6):
     """Operating points of the model at each peak: into load, or held at a level."""
-    lines = ["* Rectifier model", model_card(parameters), "Vpeak peak 0 dc 0",
+    lines = ["* Rectifier model", f".temp {temp}", model_card(parameters), "Vpeak peak 0 dc 0",
              "Nrect peak out 0 " + " ".join(LADDER) + " rectifier_fit"]
     lines.append(f"Vheld out 0 dc {held}" if held is not None else f"Iload out 0 dc {load}")
     lines += [".control"]
@@ -256,9 +256,10 @@ def model_deck(parameters, peaks, held=None, load=1e-6):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def model_points(folder, parameters, peaks, held=None, name="model"):
-    """{peak: (vout, ladder voltages, current into the held source)}."""
-    log = run_ngspice(folder, name, model_deck(parameters, peaks, held))
+def model_points(folder, parameters, peaks, temp, held=None, name="model"):
+    """{peak: (vout, ladder voltages, current into the held source)}, at the
+    corner's temperature, which sets the model's thermal voltage."""
+    log = run_ngspice(folder, name, model_deck(parameters, peaks, temp, held))
     points = {}
     for line in log.splitlines():
         fields = line.split()
@@ -316,8 +317,9 @@ def agreement(folder, env, parameters):
     1.4 V where that is higher, and again 30 mV lower for its output
     resistance. The difference of the delivered currents at the held level,
     times that resistance, is the error in output voltage."""
-    free = model_points(folder, parameters, PEAKS, name="model_free")
-    clamped = model_points(folder, parameters, PEAKS, held=SHUNT_LEVEL, name="model_clamped")
+    temp = float(env["TEMP"])
+    free = model_points(folder, parameters, PEAKS, temp, name="model_free")
+    clamped = model_points(folder, parameters, PEAKS, temp, held=SHUNT_LEVEL, name="model_clamped")
     rows, worst = [], 0.0
     for peak in PEAKS:
         vout_model = free[peak][0]
@@ -326,7 +328,8 @@ def agreement(folder, env, parameters):
             start, current_model = clamped[peak][1], clamped[peak][2]
         else:
             start, current_model = free[peak][1], LOAD
-        lower = model_points(folder, parameters, (peak,), held=level - STEP_DOWN, name=f"model_lower_{peak}")[peak]
+        lower = model_points(folder, parameters, (peak,), temp, held=level - STEP_DOWN,
+                             name=f"model_lower_{peak}")[peak]
         tag = f"{1000 * peak:.0f}"
         current, drift = held_current(folder, f"core_{tag}", env["HEADER"], env["NETLIST"], peak, level, start)
         current_lower, drift_lower = held_current(folder, f"core_{tag}_lower", env["HEADER"], env["NETLIST"],
@@ -344,11 +347,11 @@ def agreement(folder, env, parameters):
     return rows, worst
 
 
-def cold_deck(parameters, peak, wake_line, stop_us=3000):
+def cold_deck(parameters, peak, wake_line, temp, stop_us=3000):
     """The model's cold start: STORE from 0 V into 1 nF at one peak, with the
     wake path's model on STORE and the sensor core behind it."""
     return "\n".join([
-        "* Cold start of the model", model_card(parameters), wake_line,
+        "* Cold start of the model", f".temp {temp}", model_card(parameters), wake_line,
         f"Vpeak peak 0 dc {peak}", "Nrect peak store 0 " + " ".join(LADDER) + " rectifier_fit",
         "Cstore store 0 1n",
         "Crail vload 0 100p", "Bcore vload 0 I = 1u * 0.5 * (1 + tanh((V(vload) - 0.4) / 0.05))",
@@ -361,8 +364,8 @@ def cold_deck(parameters, peak, wake_line, stop_us=3000):
         ".endc", ".end"]) + "\n"
 
 
-def cold_start(folder, parameters, wake_line, peak=0.35):
-    log = run_ngspice(folder, "cold", cold_deck(parameters, peak, wake_line))
+def cold_start(folder, parameters, wake_line, temp, peak=0.35):
+    log = run_ngspice(folder, "cold", cold_deck(parameters, peak, wake_line, temp))
     found = re.findall(r"^cold\s+(\S+)", log, re.M)
     if not found:
         raise BenchError("the cold start printed no switch-on time")
@@ -421,7 +424,7 @@ def main():
               f"{current * 1e6:.4f} uA (moved {drift * 1e9:.1f} nA, {drift_lower * 1e9:.1f} nA 30 mV lower), "
               f"the model {current_model * 1e6:.4f} uA; core {resistance / 1e3:.1f} kOhm, "
               f"{vout_core:.4f} V; error {error:.2f} %")
-    curve = model_points(folder, parameters, CURVE, name="model_curve")
+    curve = model_points(folder, parameters, CURVE, float(env["TEMP"]), name="model_curve")
     core = {peak: row[8] for peak, *_ in [(row[0],) for row in rows] for row in rows if row[0] == peak}
     with open(folder / "curve.csv", "w") as stream:
         stream.write("peak_mv,vout_model_v,vout_core_v\n")
@@ -437,7 +440,7 @@ def main():
                 "Nwake store vload 0 detector_fit"
     print(f"wake release {wake['release']:.4f} V, disconnect {wake['disconnect']:.4f} V, "
           f"quiescent {wake['iq'] * 1e9:.1f} nA, on-resistance {wake['ron'] / 1e3:.2f} kOhm")
-    print(f"t_cold_us = {cold_start(folder, parameters, wake_line):.2f}")
+    print(f"t_cold_us = {cold_start(folder, parameters, wake_line, float(env["TEMP"])):.2f}")
     print(f"err_pct = {worst:.4f}")
     print(f"eta_pct = {fitted_eta(parameters, vt):.4f}")
     return 0
