@@ -128,3 +128,10 @@ def test_the_probed_core_exposes_every_ladder_node():
     assert text.startswith(".subckt rect_core_probed RF OUT VSS p1 n1 p2 n2 p3 n3 p4 n4 p5")
     with pytest.raises(bench.BenchError):
         bench.probed_core(CASES / "core_without_n4.spice")
+
+
+def test_model_decks_run_at_the_corner_temperature():
+    print("model decks carry the corner's temperature")
+    parameters = synthetic_parameters()
+    assert ".temp 70.0" in bench.model_deck(parameters, (0.35,), 70.0).splitlines()
+    assert ".temp 0.0" in bench.cold_deck(parameters, 0.35, "* wake", 0.0).splitlines()
