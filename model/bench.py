@@ -276,7 +276,7 @@ def model_points(folder, parameters, peaks, temp, held=None, name="model"):
 CYCLE = 1 / 915e6
 
 
-def held_deck(header, netlist, peak, level, ladder_start, points=160, cycles=1200):
+def held_deck(header, netlist, peak, level, ladder_start, points=160, cycles=2400):
     """The extracted core from an ideal source of the given peak, OUT held at
     level, every ladder node started from the model's operating point."""
     step = CYCLE / points
