@@ -14,7 +14,9 @@ Diodes sized for slow_cold did not fit
    left slow_cold below 0.24 V. Two changes fixed it with the same width: L =
    0.3 um, where the halo leaves the lowest threshold at ss and 0 C, and the
    second well on the output of the stage two below instead of the stage's
-   input. The slow_cold output is now 1.39 V on the extracted core.
+   input. The rect bench then printed 1.39 V at slow_cold on the extracted
+   core, but that figure came from a floating ladder (below), and the pump
+   still cannot hold 1.2 V into 1 uA at slow_cold.
 
 Hold caps too small
    With 10 pF hold caps the hold nodes swung in phase with RF through the
@@ -369,19 +371,28 @@ Initial conditions with uic through a MIM capacitor
    sets every internal node.
 
 A floating ladder in the rect benches
-   The rect benches start the ladder at a share of STORE and print a figure
-   only once every node ends a pass above its start. At 250 mV and typ the
-   start of 1.15 V lies far above the settled output (about 0.40 V from the
-   model bench), and yet every node rose from pass to pass: the bottom
-   diodes stop conducting, the lower nodes float up as the upper stages pump
-   from them, and STORE rises for many microseconds before the ladder
-   collapses. rect_low ran out of passes there, but rect at slow_cold printed
-   1.387 V from a ladder in the same state (P1 at 0.37 V). The guard does not
-   catch this, so the slow_cold figure is listed as not trusted, and a bench
-   that settles from below is still to be built.
+   The rect benches start the ladder at a share of STORE and printed a figure
+   once every node ended a pass above its start. Where that start lies above
+   the settled output, the bottom diodes stop conducting, the lower nodes
+   float, the upper stages pump from them, and every node can rise for tens
+   of microseconds. rect printed 1.387 V at slow_cold from such a ladder (P1
+   at 0.37 V, where a pumping ladder holds it near 0.09 V). Runs of 60 us from
+   an ideal 350 mV source into 1 uA fell from both 1.0 V and 1.3 V, through
+   0.89 and 1.07 V, and the model settles at 0.70 V, so the pump misses 1.2 V
+   at slow_cold. The bench now also requires every diode to be forward-biased
+   at least once in the pass's last window, and restarts a floating ladder
+   100 mV lower with a linear profile.
 
 Junction fit under the planted fault
    With the well tied to the anode inside qdiode, the sweep's well terminal
    carries no current and the junction fit failed, so the fault stopped the
    model bench instead of moving its figure. A well that no junction reaches
    now fits as no junction, and the fitted eta falls to 88.3 % at typ.
+
+Model decks at the default temperature
+   The model's thermal voltage is the simulator's, and the model decks set no
+   temperature, so at slow_cold and fast_hot the laws fitted at 0 and 70 C
+   ran at 27 C. At fast_hot the well junctions then carried about 50 times
+   their current and the model read 0.99 V where the core gave about 1.19 V.
+   The model decks now carry the corner's .temp, and fast_hot agrees within
+   1.1 %.

@@ -163,9 +163,11 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Diodes at L = 0.3 um, the second well on the output of the stage two
        below, the same 1.5 mm.
-     - Row rect_out at every corner on the extracted core: 1.387 V (CI run of 2026-12-25, extracted) at
-       slow_cold, from a ladder whose bottom had floated up, so not trusted
-       (``signoff/pending``).
+     - Row rect_out at every corner on the extracted core. It is met at typ
+       and fast_hot and missed at slow_cold: runs of 60 us from an ideal
+       350 mV source fell through 0.89 V, and the model settles at 0.70 V
+       (``signoff/pending``). The 1.387 V printed earlier came from a
+       floating ladder.
    * - FC2
      - A forward-biased well turns on the vertical PNP (p+, n-well,
        substrate), which the MOS model lacks.

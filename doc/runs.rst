@@ -167,6 +167,30 @@ to 70 C, inside the 60 mV that the release budget allows for drift. The
 figures are kept in ``doc/release_temp.csv`` and plotted in
 ``doc/release_temp.png`` (``make plots``).
 
+Rectifier at slow_cold from both sides
+--------------------------------------
+
+Scratch decks on the extracted core at slow_cold (the rect_core extraction of
+``make layout``), 2026-12-25 between 12:05 and 12:50, an ideal 915 MHz source
+of 350 mV peak at the core's input, 160 points a cycle, every ladder node
+started at its share of STORE:
+
+* Into 1 uA and the bench shunt, 55000 cycles (60 us): from 1.0 V, STORE
+  averaged 1.014, 0.994, 0.969, 0.941, 0.913 and 0.887 V over successive
+  windows of 11 us; from 1.3 V, 1.298, 1.234, 1.187, 1.144, 1.103 and
+  1.065 V. Both still fell, so the settled output lies below 0.89 V.
+* STORE held at 1.2 V, 20000 cycles: the delivered current rose to 0.32 uA
+  from a ladder started at shares of 1.0 V and fell to 0.76 uA from shares of
+  1.4 V, both still moving, so the pump delivers less than 1 uA at 1.2 V.
+* STORE held at 1.39 V from shares of 1.39 V: the delivered current fell from
+  1.24 uA in the first 2000 cycles to 0.38 uA after 20000.
+
+The rect bench with the diode-conduction check
+(``signoff sim signoff/skov_harvest.toml rect --corner slow_cold``, same
+date) found the bottom diode idle in the second pass, restarted lower, and
+printed no figure. rect_out is missed at slow_cold (``signoff/pending``); the
+model puts the settled output at 0.70 V.
+
 Rectifier on the extracted core
 -------------------------------
 
@@ -210,7 +234,7 @@ The output at every corner sits on the knee of the 1.4 V bench shunt, which
 takes the current above 1 uA. At slow_cold the last pass ended with P1 at
 0.37 V and N1 at 0.46 V, where the pumping ladders of typ and fast_hot hold
 P1 near 0.09 V: the bottom of the ladder had floated up, so the slow_cold
-figure is not trusted (``rect_out_slow_cold`` in ``signoff/pending``).
+figure is not valid (section "Rectifier at slow_cold from both sides").
 
 Step check. ``make run-rect-halving`` (320 points a cycle), 2026-12-25
 between 07:20 and 07:45, extracted core: 1.3950 V at typ (407 s), 1.3930 V at
