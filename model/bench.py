@@ -340,7 +340,9 @@ def agreement(folder, env, parameters):
         error_v = (current - current_model) * resistance
         clamp = vout_model >= SHUNT_LEVEL or current >= LOAD
         vout_core = SHUNT_LEVEL if clamp and level == SHUNT_LEVEL else level + (current - LOAD) * resistance
-        error_pct = 100 * abs(error_v) / vout_core
+        # relative to the core's output; below 1 mV (a pump that cannot feed
+        # 1 uA even into 0 V) against 1 mV, so that the figure stays finite
+        error_pct = 100 * abs(error_v) / max(abs(vout_core), 1e-3)
         worst = max(worst, error_pct)
         rows.append((peak, vout_model, level, current, current_model, drift, drift_lower, resistance, vout_core,
                      error_pct))
