@@ -134,9 +134,10 @@ table says so.
      - Where the shunt conducts, the model bench must compare the delivered
        currents at 1.4 V and turn the difference into output voltage through
        the extracted core's output resistance.
-     - Row model_agree at every corner (model bench). It is missed: 6.1 %
-       at typ, 18.7 % at fast_hot, and no settled core figure at slow_cold
-       (``signoff/pending``).
+     - Row model_agree at every corner (model bench). At 350 mV the shunt
+       conducts at typ and fast_hot, where the currents differ by 0.37 % and
+       0.06 % of output. The row is met at typ and fast_hot and missed at
+       slow_cold (``signoff/pending``).
 
 Review of the first cut
 -----------------------
@@ -273,8 +274,10 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Per-stage loss currents in the model, delivered currents compared
        where the shunt conducts.
-     - The model bench's row model_agree, missed at every corner and listed
-       in ``signoff/pending``. The model carries the well-junction currents;
+     - The model bench's row model_agree: 4.26 % at typ and 1.03 % at
+       fast_hot, missed at slow_cold (12.9 %, where the pump's output at 300 mV
+       is 22 mV) and listed in ``signoff/pending``. The model carries the
+       well-junction currents;
        the substrate currents of the vertical PNPs are not in the model,
        because the extracted core that it is compared with has none.
    * - PR4

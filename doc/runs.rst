@@ -27,13 +27,13 @@ rect only.
 Model bench
 -----------
 
-``signoff sim signoff/skov_harvest.toml model --corner typ`` (and a copy of
-the configuration for slow_cold and fast_hot), 2026-12-25 between 13:50 and
-14:05. The bench fits the model from quasi-diode sweeps at the corner, then
+The model bench (``model/bench.py``) in the CI run of 2026-12-25 on a clean
+clone. The bench fits the model from quasi-diode sweeps at the corner, then
 holds the extracted core, driven by an ideal 915 MHz source, at the model's
-output into 1 uA (or at 1.4 V where that is higher) and 30 mV lower, for 1200
+output into 1 uA (or at 1.4 V where that is higher) and 30 mV lower, for 2400
 cycles at 160 points a cycle from the model's ladder. The error is the
-difference of the delivered currents times the core's output resistance.
+difference of the delivered currents times the core's output resistance,
+against the core's output.
 
 .. list-table::
    :header-rows: 1
@@ -41,36 +41,39 @@ difference of the delivered currents times the core's output resistance.
    * - corner
      - 250 mV: model, core
      - 300 mV: model, core
-     - 350 mV: model, core at 1.4 V
+     - 350 mV at 1.4 V: model, core
      - err_pct
+     - eta_pct
      - t_cold_us
    * - typ
-     - 0.418 V, 0.402 V
-     - 1.086 V, 1.024 V
-     - 1.383 uA, 1.330 uA
-     - 6.1
-     - 87.1
+     - 0.420 V, 0.407 V
+     - 1.087 V, 1.043 V
+     - 1.375 uA, 1.434 uA
+     - 4.26
+     - 95.1
+     - 87.6
    * - slow_cold
-     - 0.484 V, not settled
-     - 0.964 V, not settled
-     - 1.964 uA, 0.025 uA
-     - above 100
-     - see below
+     - -0.549 V, -0.603 V
+     - 0.025 V, 0.022 V
+     - 0.696 V, 0.669 V (unclamped)
+     - 12.9
+     - 96.6
+     - 951
    * - fast_hot
-     - 0.990 V, 1.193 V
-     - 1.143 V, 1.385 V
-     - 1.220 V, 1.501 V
-     - 18.7
-     - see below
+     - 1.148 V, 1.136 V
+     - 1.322 V, 1.314 V
+     - 6.62 uA, 6.47 uA
+     - 1.03
+     - 92.6
+     - 12.5
 
-At fast_hot the core delivers 3.6 to 33 uA where the model gives 1 uA: the
-fitted junction laws, taken up to 0.6 V and met with forward biases up to
-0.8 V under RF, send too much of the model's current into the wells. At
-slow_cold the core's current still moved by up to 58 nA between the last two
-windows, because its ladder started from the model's, so the slow_cold
-column is no figure of the core.
+The core's held current was still rising at the end of each typ and
+slow_cold run (by 15 to 60 nA between the last two windows of 800 cycles),
+toward the model's, so those errors are upper bounds. At slow_cold the pump
+cannot feed 1 uA at 250 and 300 mV even into 0 V, and the 12.9 % is 3 mV of
+an output of 22 mV; at 350 mV the model is within 3.9 %.
 
-The three attempts at model_agree, all at typ:
+The attempts at model_agree:
 
 1. Swing from the P nodes' share of RF alone (alpha 0.92 to 0.94): held at
    1.0 V and 250 mV peak, the model delivered 367 nA where the core
@@ -78,7 +81,11 @@ The three attempts at model_agree, all at typ:
 2. Swing across each diode from an AC run of the extracted core with every
    ladder node free, 900 cycles a held run: err_pct 7.3 % (5.7 % at 250 mV,
    7.3 % at 300 mV, 0.8 % at 350 mV).
-3. The same with 1200 cycles a held run: err_pct 6.1 %, the recorded figure.
+3. The same with 1200 cycles a held run: err_pct 6.1 % at typ.
+4. The model decks at the corner's temperature (they had run at 27 C at
+   every corner) and the second diodes' law fitted to every bias at once:
+   1.1 % at fast_hot (18.7 % before), 29 % at slow_cold.
+5. 2400 cycles a held run: the figures in the table above (CI).
 
 Quasi-static check, scratch decks, typ, 250 mV peak, the extracted core held
 at 1.0 V: 228 nA at 9.15 MHz after 2000 cycles and 223 nA at 915 MHz from

@@ -125,8 +125,10 @@ current and switch resistance from a sweep of the wake path
 (`model/detector_fit.py`). The model bench (`model/bench.py`) runs all of
 this at each corner, compares the model with the extracted core at 250, 300
 and 350 mV peak, and prints the model's cold-start time into 1 nF at 350 mV
-peak. The model agrees within 6.1 % at typ, is too weak at fast_hot and too
-strong at slow_cold (`doc/runs.rst`), so model_agree stays open.
+peak. In the CI run of 2026-12-25 the model agreed with the extracted core
+within 4.3 % at typ and 1.0 % at fast_hot. At slow_cold the pump cannot feed
+1 uA at 250 and 300 mV even into 0 V, and the error of 12.9 % there is 3 mV
+of a 22 mV output, so model_agree stays open (`doc/runs.rst`).
 
 ## Layout
 
