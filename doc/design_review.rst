@@ -117,16 +117,15 @@ table says so.
        settles at 1.10 V and starts at 1.22 V falls at only 0.4 mV/us, so a
        1 mV/us drift gate prints 1.22 V and rect_out passes.
      - serious
-     - The rect bench leaves the 1 nF off, starts every ladder node below its
-       settled level so that the figure can only err low, accepts RF peaks
-       only from 346.5 to 350 mV (247.5 to 250 mV for rect_low), and prints
-       the output only once it rises at less than 1 mV/us.
-     - Rows rect_out and rect_out_250 at every corner. The bench also
-       requires every ladder node to end a pass above its start, and its
-       step is checked by halving at every corner (FC8). That guard does not
-       hold where the ladder's bottom floats up: rect_low at typ started
-       above its settled output, and the slow_cold figure of rect is not
-       trusted (``signoff/pending``).
+     - The rect bench leaves the 1 nF off, accepts RF peaks only from 346.5
+       to 350 mV (247.5 to 250 mV for rect_low), and prints the output only
+       once it rises at less than 1 mV/us, from a pass in which every ladder
+       node ended above its start and every diode conducted.
+     - Rows rect_out and rect_out_250 at every corner, and the halving runs
+       (FC8). A start above the settled level can leave the ladder's bottom
+       floating while every node rises, which let 1.387 V through at
+       slow_cold before the diode check was added. rect_out is now missed at
+       slow_cold (``signoff/pending``).
    * - R2-2
      - Where the 1.4 V bench shunt conducts, model and transistors both read
        1.4 V, so model.err_pct compares the shunt with itself.
@@ -253,9 +252,12 @@ from the runs that ``doc/runs.rst`` records.
      - The pump input is about 10 pF, so a Q = 30 match loses over 10 dB and
        the sensitivity lies far from published CMOS harvesters.
      - minor
-     - Inherent to a 350 mV pump that holds 1.2 V at ss and 0 C; stated with
-       its run.
-     - The rect bench's source power: -8.10 dBm at typ, -6.90 dBm at slow_cold and -5.60 dBm at fast_hot (rect bench, extracted core, 2026-12-25), behind an 11.5 dB match loss at typ.
+     - Inherent to a pump sized for 350 mV at ss and 0 C (which still falls
+       short there, FC1); stated with its run.
+     - The rect bench's source power: -8.10 dBm at typ and -5.60 dBm at
+       fast_hot (rect bench, extracted core, CI run of 2026-12-25), behind an
+       11.5 dB match loss at typ; none at slow_cold, where the bench prints
+       no figure.
    * - PR1
      - The deeper well bias raises the pump's RF-off leakage at typ, which
        could push quiescent past 250 nA.

@@ -25,17 +25,16 @@ STORE, and no clocked logic.
 ## Results
 
 The rectifier core is drawn (`layout/rect_core.py`) and every rectifier
-figure comes from its extracted netlist; the wake path is simulated from its
-schematic. The table gives the figures of the whole sign-off run that
-`doc/runs.rst` names, the run of 2026-12-25 in CI (`.ci/run` on a clean
-clone). The model rows come from the model bench's runs of 2026-12-25
-(`doc/runs.rst`), made after that run. `signoff/pending` lists every open
-item.
+figure comes from its extracted netlist. The wake path is simulated from its
+schematic, with the extracted core inside the macro. The table gives the
+figures of the whole sign-off run in CI of 2026-12-25 (`.ci/run` on a clean
+clone, `doc/runs.rst`). `signoff/pending` lists every open item, and
+[doc/datasheet.md](doc/datasheet.md) is generated from the same run.
 
 | row | limit | view | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| rect_out | at least 1.2 V | extracted | 1.392 V | 1.387 V, not trusted | 1.399 V | met in signoff, open at slow_cold |
-| rect_out_250 (stretch) | at least 1.2 V | extracted | not printed (about 0.40 V, model bench) | not printed | 1.173 V | missed |
+| rect_out | at least 1.2 V | extracted | 1.392 V | no figure (below 0.89 V) | 1.399 V | missed at slow_cold |
+| rect_out_250 (stretch) | at least 1.2 V | extracted | no figure (about 0.41 V) | no figure | 1.173 V | missed |
 | qd_eta | at least 90 % | schematic | 96.2 % | 97.0 % | 92.5 % | met |
 | release | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
 | release_mismatch, 50 samples | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.003 V | | met |
@@ -48,40 +47,40 @@ item.
 | load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.07 mV | 0.50 mV | met |
 | main | one release | schematic wake path, extracted core | 1 | 1 | 1 | met |
 | main_typ | at most 50 mV | schematic wake path, extracted core | 0.60 mV | | | met |
-| model_agree | at most 5 % | model against extracted | 6.1 % | no settled core figure | 18.7 % | missed |
-| model_cold_start (stretch) | printed | model | 87.1 us | | | printed |
+| model_agree | at most 5 % | model against extracted | 4.26 % | 12.9 % | 1.03 % | missed at slow_cold |
+| model_cold_start (stretch) | printed | model | 87.6 us | 951 us | 12.5 us | printed |
 | model_eta (own) | at least 90 % | model | 95.1 % | | | met |
 | iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 3916 nA | missed |
 | main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 3.54 | -0.24 | 16.0 | missed at slow_cold |
 | ramp_out (own) | at most 0.1 V | schematic wake path, extracted core | 38 mV | 52 mV | 45 mV | met |
 
-The rows of the specification are generated into `doc/datasheet_table.md`
-from the same run. At slow_cold the rect bench's last pass ended with the
-bottom of the ladder floated up (P1 at 0.37 V), a state in which the ladder
-rises for many microseconds above the level that it settles at, so that
-figure is not trusted, and whole-circuit runs at slow_cold agree: STORE falls
-at 0.17 to 0.24 mV/us with the core on (main_slope). The rect_low bench
-starts at 1.15 V, above the settled output at typ and slow_cold, and printed
-nothing there; the model bench's core, held at the model's output, puts that
-output near 0.40 V at typ. At fast_hot rect_low printed 1.173 V (`signoff sim
-signoff/skov_harvest.toml rect_low --corner fast_hot`, 2026-12-25,
-extracted).
+The pump misses 1.2 V into 1 uA at slow_cold. Runs of 60 us on the extracted
+core from an ideal 350 mV source fell from both 1.0 V and 1.3 V through 0.89
+and 1.07 V, the model settles at 0.70 V, and the whole macro's STORE falls at
+0.17 to 0.24 mV/us there with the core on (main_slope). The rect bench
+accepts a pass only when every diode conducted in it, and at slow_cold it
+prints no figure. An earlier bench without that check printed 1.387 V from a
+ladder whose bottom had floated up (`doc/design_notes.rst`). At 250 mV the
+rect_low bench starts at 1.15 V, above the settled output at typ and
+slow_cold, and prints nothing there; the model bench's core, held at the
+model's output, puts that output near 0.41 V at typ.
 
-The rectifier's output sits on the knee of the 1.4 V bench shunt at every
-corner. The rect bench prints a figure only from a pass in which STORE and
-every ladder node ended above their starts with STORE drifting by less than
-1 mV/us, so the figure can only err low. Halving its step of 160 points a
-cycle raised the output by 2.8 mV at typ and 6.5 mV at slow_cold (recorded
-runs, extracted), more than the 2 mV that the plan allows, and that item stays
-open; the figure at 160 points is the lower one.
+At typ and fast_hot the rectifier's output sits on the knee of the 1.4 V
+bench shunt. The rect bench prints a figure only from a pass in which STORE
+and every ladder node ended above their starts, every diode conducted, and
+STORE drifted by less than 1 mV/us. Halving its step of 160 points a cycle
+raised the output by 2.8 mV at typ (recorded run, extracted), more than the
+2 mV that the plan allows, and that item stays open.
 
 Available source power for 350 mV peak at the pump input, from the rect
-bench of the same run: -8.10 dBm at typ, -6.90 dBm at slow_cold and -5.60 dBm at fast_hot. The L-match loses 11.5 dB, because the pump's
-input is 0.063 - j18.3 ohm at typ (extracted, `make match`) and the
-inductor's Q is 30. That loss is the price of a 350 mV pump that holds 1.2 V
-at ss and 0 C. With RF off at fast_hot and 1.4 V the pump leaks 3.9 uA back
-from STORE, so the 1 nF store carries the 1 uA core for 237 us (368 us at
-typ) after the feed stops (iq bench, extracted core, 2026-12-25).
+bench of the same run: -8.10 dBm at typ and -5.60 dBm at fast_hot (none at
+slow_cold, where the bench prints no figure). The L-match loses 11.5 dB,
+because the pump's input is 0.063 - j18.3 ohm at typ (extracted, `make
+match`) and the inductor's Q is 30. That loss is the price of a pump sized
+for 350 mV at ss and 0 C, which still falls short there. With RF off at
+fast_hot and 1.4 V the pump leaks 3.9 uA back from STORE, so the 1 nF store
+carries the 1 uA core for 237 us (368 us at typ) after the feed stops (iq
+bench, extracted core, 2026-12-25).
 
 ![STORE, VLOAD and OUT through release](doc/top_typ.png)
 
