@@ -221,7 +221,9 @@ from the runs that ``doc/runs.rst`` records.
      - 160 points a cycle, the ladder started from its settled profile in
        passes, the source held by a slow loop.
      - One halving run at each corner (``make run-rect-halving``):
-       320 points a cycle raised vout by 2.8 mV at typ, 6.5 mV at slow_cold and 0.02 mV at fast_hot, above the 2 mV allowed at two corners, so rect_step_check stays in ``signoff/pending``; the figure at 160 points is the lower one.
+       320 points a cycle raised vout by 2.8 mV at typ and 0.02 mV at
+       fast_hot, so rect_step_check stays in ``signoff/pending``; the
+       slow_cold pair (6.5 mV) came from a floating ladder.
    * - FC9
      - refloop found no operating point at ss, 0 C and STORE 1.4 V.
      - minor

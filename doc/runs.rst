@@ -246,10 +246,10 @@ figure is not valid (section "Rectifier at slow_cold from both sides").
 Step check. ``make run-rect-halving`` (320 points a cycle), 2026-12-25
 between 07:20 and 07:45, extracted core: 1.3950 V at typ (407 s), 1.3930 V at
 slow_cold and 1.3995 V at fast_hot (203 s). Halving the step raised vout by
-2.8 mV at typ, 6.5 mV at slow_cold and 0.02 mV at fast_hot. At typ and
-slow_cold that is more than the 2 mV the plan allows, so the item stays open
-in ``signoff/pending`` (rect_step_check). The figure at 160 points errs low
-at both corners, so rect_out is not passed by the step.
+2.8 mV at typ, 6.5 mV at slow_cold and 0.02 mV at fast_hot. At typ that is
+more than the 2 mV the plan allows, so the item stays open in
+``signoff/pending`` (rect_step_check). Both slow_cold figures came from a
+floating ladder and say nothing about the step.
 
 Quasi-diode with the vertical PNPs
 ----------------------------------
