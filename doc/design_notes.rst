@@ -396,3 +396,11 @@ Model decks at the default temperature
    their current and the model read 0.99 V where the core gave about 1.19 V.
    The model decks now carry the corner's .temp, and fast_hot agrees within
    1.1 %.
+
+Planted fault that stopped the model bench
+   The second entry of the planted fault (the quasi-diode's well on its
+   anode) first targeted the model bench. Under the patch, signoff refused
+   the bench's extracted rect_core, because it no longer matched the patched
+   schematic, so the bench printed nothing and the fault was not counted as
+   caught. The sweeps and the fit now also run as a bench of their own,
+   model_fit, which lists only qdiode, and the row model_eta reads its eta.

@@ -406,6 +406,22 @@ def fitted_eta(parameters, vt, levels=(1.2, 1.4), swing=0.1):
     return worst
 
 
+def main_fit():
+    """The quasi-diode sweeps and the fit alone: the fitted laws' eta. A bench
+    of its own, because it needs no extracted core, so that a fault in the
+    quasi-diode's schematic reaches the fitted model."""
+    env = environment()
+    folder = Path(env["DIR"])
+    vt = fit.thermal_voltage(float(env["TEMP"]))
+    write_spiceinit(folder)
+    run_ngspice(folder, "sweep", sweep_deck(env["HEADER"], env["NETLIST"]))
+    parameters, errors = fit_diode(folder, vt)
+    for name, value in errors.items():
+        print(f"fit {name}: rms log error {value:.3f}")
+    print(f"eta_pct = {fitted_eta(parameters, vt):.4f}")
+    return 0
+
+
 def main():
     env = environment()
     folder = Path(env["DIR"])
@@ -449,7 +465,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main_fit() if sys.argv[1:] == ["fit"] else main())
     except (BenchError, fit.FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

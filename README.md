@@ -251,11 +251,13 @@ signoff sim signoff/skov_harvest.toml thr --corner typ
 | on | trim, then STORE charged through release at about 1 mV/us by a soft source, core at 1 uA |
 | top | trim and the static release level, then the whole macro from RF at 350 mV peak with STORE 5 mV below it, an RF-off control run from the same start, and STORE's slope with the core on |
 | model | quasi-diode sweeps, the fit, the wake-path sweep and the Verilog-A model, then the extracted core held at the model's output at 250, 300 and 350 mV peak; prints model.err_pct, model.eta_pct and model.t_cold_us |
+| model_fit | the model's quasi-diode sweeps and fit alone, with no extracted core; prints the fitted laws' eta |
 
 The rows `iq_hot`, `main_slope`, `ramp_out` and `model_eta` are the
 project's own (`signoff/skov_harvest.toml`), as are the planted faults: a
-quasi-diode's well on its anode (fails qd_eta, and the fitted model's
-model_eta), the comparator's READY hold dropped (fails ramp_out), and one
+quasi-diode's well on its anode (fails qd_eta, and model_eta on the fitted
+laws of model_fit, a bench without the extracted core, which no longer
+matches a patched schematic), the comparator's READY hold dropped (fails ramp_out), and one
 stage's well strapped to the wrong node in the layout (fails LVS, in
 `signoff/rect_core.toml`). `scripts/pnp_variant.py` (`make
 run-pnp`) writes the schematic with the pump's vertical PNPs for recorded
