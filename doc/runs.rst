@@ -24,6 +24,22 @@ stopped on the rect bench's check that the pump reaches the corner's STORE
 level, which the specification asks at 350 mV alone; that check now runs in
 rect only.
 
+Release run
+-----------
+
+``signoff run signoff/rect_core.toml --release`` and ``signoff run
+signoff/skov_harvest.toml --release`` on the working tree at commit 36e7239,
+2026-12-25 between 12:49 and 13:52, extracted core and schematic wake path.
+Both ended ``SIGNOFF FAIL``, because a release admits no pending row:
+
+* rect_core: lock, pex, lvs, drc and faults pass; spec fails on rect_out,
+  which prints no figure at slow_cold.
+* skov_harvest: lock passes; spec fails on rect_out at slow_cold,
+  model_agree at slow_cold (12.87 %) and main_slope at slow_cold
+  (-0.243 mV/us); faults failed on the model entry of the planted fault,
+  whose bench signoff could not run under the patch (mended since in
+  commit cfe6496 with the model_fit bench).
+
 Model bench
 -----------
 
