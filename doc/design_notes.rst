@@ -404,3 +404,16 @@ Planted fault that stopped the model bench
    schematic, so the bench printed nothing and the fault was not counted as
    caught. The sweeps and the fit now also run as a bench of their own,
    model_fit, which lists only qdiode, and the row model_eta reads its eta.
+
+Datasheet on its first whole run
+   scripts/datasheet.py had been tested only on runs written here, and the
+   CI run of 2026-12-25 (commit 00d47ec) stopped it three times. The model
+   bench's curve runs down to -1.50 V at 150 mV peak, slow_cold (an ideal
+   1 uA sink below what the pump can feed), and its I-V sweep reaches 66 mA
+   at +0.3 V, fast_hot, where the wells two stages down let the junctions
+   conduct; both lay outside the unit checks, which now take -2 to 2 V and
+   -1 to 1 A. signoff words a printed stretch row "measured", which the
+   status reader did not know. And signoff keeps no figure at all of a row
+   one of whose runs printed none, so rect_out read "not measured" at every
+   corner; the datasheet now takes the rect benches' rows from each corner's
+   log and says so. The test run's files follow signoff's wording now.

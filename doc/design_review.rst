@@ -1,13 +1,13 @@
 Design review
 =============
 
-The architecture plan was reviewed before design work by reviewers who worked
-concrete cases through it by hand, without simulation. A second reading of the
+The architecture plan was read before design work, and concrete cases were
+worked through it without simulation. A second reading of the
 plan and the specification added the cases R2-1 and R2-2. The first cut was
 then read as a design review (findings FC1 to FC12), and the revised plan once
 more (PR1 to PR6); both tables follow the first. Each finding below
 names the case that fails, how serious it is, what the design does about it,
-and the test or run that covers it. Where that test is not built yet, the
+and the test or run that checks it. Where that test is not built yet, the
 table says so.
 
 .. list-table::
@@ -145,7 +145,7 @@ The first cut was read as a design review: its netlists, benches and
 waveforms, a whole CI run on a clean clone, short bench runs at single
 corners, a study of the quasi-diode at ss and 0 C, and the tests, scripts and
 documents with 30 mutations of the scripts. The revised plan was then read
-once more against the specification, by hand (PR1 to PR6). Figures below are
+once more against the specification, without simulation (PR1 to PR6). Figures below are
 from the runs that ``doc/runs.rst`` records.
 
 .. list-table::
@@ -278,7 +278,7 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Per-stage loss currents in the model, delivered currents compared
        where the shunt conducts.
-     - The model bench's row model_agree: 4.26 % at typ and 1.03 % at
+     - The model bench's row model_agree: 4.29 % at typ and 1.03 % at
        fast_hot, missed at slow_cold (12.9 %, where the pump's output at 300 mV
        is 22 mV) and listed in ``signoff/pending``. The model carries the
        well-junction currents;
@@ -296,7 +296,7 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Narrow trim trials in thr and top, top ended after release, RF runs
        started from a settled ladder.
-     - ``.ci/run`` prints the whole run's CPU time: 7302 s (122 minutes) in 2737 s of wall time on 8 cores (CI run of 2026-12-25 on a clean clone).
+     - ``.ci/run`` prints the whole run's CPU time: 8610 s (144 minutes) in 2861 s of wall time on 8 cores (CI run of 2026-12-25 on a clean clone of commit 00d47ec).
    * - PR6
      - The plan dropped the measurement of two kit rules that the
        specification asks for.

@@ -10,6 +10,27 @@ first cut's runs follow, kept for the record.
 Whole sign-off run in CI
 ------------------------
 
+``CI=true HOME= bash .ci/run`` on a clean clone of commit 00d47ec,
+2026-12-25 between 14:32 and 15:20, extracted core with its fingers merged
+and schematic wake path: rect_core SIGNOFF OPEN (rect_out prints no figure
+at slow_cold), skov_harvest SIGNOFF OPEN (rect_out at slow_cold, model_agree
+at slow_cold, 12.86 %, and main_slope at slow_cold, -0.243 mV/us, all in
+``signoff/pending``), the planted faults caught (3 of 3 in skov_harvest, 1 of
+1 in rect_core), 2861 s of wall time and 8610 s (144 minutes) of CPU on 8
+cores, exit status 0. The figures are in the README's results table, in
+``doc/datasheet.md`` and in ``doc/datasheet_table.md``. Wall time of each
+bench's run in skov_harvest, one thread each, from its run folder's file
+times: rect 274, 368 and 127 s at typ, slow_cold and fast_hot; rect_low 223,
+222 and 125 s; top 793, 2037 and 858 s; model 354 to 358 s at each corner;
+thr 25 s a run on average (53 runs); iq, ramp and on 26 to 34 s; qd,
+model_fit and refloop below 3 s. signoff noted that in thr's slow_cold
+mismatch sample 3 two operating points were found only by ngspice's
+transient fallback after gmin and source stepping failed; that sample's
+release level, 0.976 V, lies inside the other samples' spread.
+
+Earlier CI run of the corners' work
+-----------------------------------
+
 ``CI=true HOME= bash .ci/run`` on a clean clone, 2026-12-25 between 10:41
 and 11:27, extracted core with its fingers merged and schematic wake path:
 rect_core SIGNOFF PASS, skov_harvest SIGNOFF OPEN (model_agree not built,
@@ -44,7 +65,7 @@ Model bench
 -----------
 
 The model bench (``model/bench.py``) in the CI run of 2026-12-25 on a clean
-clone. The bench fits the model from quasi-diode sweeps at the corner, then
+clone of commit 00d47ec (section "Whole sign-off run in CI"). The bench fits the model from quasi-diode sweeps at the corner, then
 holds the extracted core, driven by an ideal 915 MHz source, at the model's
 output into 1 uA (or at 1.4 V where that is higher) and 30 mV lower, for 2400
 cycles at 160 points a cycle from the model's ladder. The error is the
@@ -65,7 +86,7 @@ against the core's output.
      - 0.420 V, 0.407 V
      - 1.087 V, 1.043 V
      - 1.375 uA, 1.434 uA
-     - 4.26
+     - 4.29
      - 95.1
      - 87.6
    * - slow_cold

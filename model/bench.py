@@ -358,7 +358,7 @@ def cold_deck(parameters, peak, wake_line, temp, stop_us=3000):
         "Cstore store 0 1n",
         "Crail vload 0 100p", "Bcore vload 0 I = 1u * 0.5 * (1 + tanh((V(vload) - 0.4) / 0.05))",
         ".ic v(store)=0 " + " ".join(f"v({node})=0" for node in LADDER) + " v(vload)=0",
-        ".control",
+        ".control", "set wr_singlescale",
         f"tran 0.1u {stop_us}u 0 1u uic",
         "meas tran t_on when v(vload)=0.5 rise=1",
         "echo cold $&t_on",
@@ -371,11 +371,11 @@ def cold_start(folder, parameters, wake_line, temp, peak=0.35):
     found = re.findall(r"^cold\s+(\S+)", log, re.M)
     if not found:
         raise BenchError("the cold start printed no switch-on time")
-    data = read_table(Path(folder) / "cold.txt", 3)
+    data = read_table(Path(folder) / "cold.txt", 2)
     with open(Path(folder) / "cold.csv", "w") as stream:
         stream.write("t_us,store_v,vload_v\n")
         for row in data[:: max(1, len(data) // 2000)]:
-            stream.write(f"{row[0] * 1e6:.4f},{row[1]:.5f},{row[3]:.5f}\n")
+            stream.write(f"{row[0] * 1e6:.4f},{row[1]:.5f},{row[2]:.5f}\n")
     return 1e6 * float(found[-1])
 
 
@@ -443,7 +443,7 @@ def main():
               f"the model {current_model * 1e6:.4f} uA; core {resistance / 1e3:.1f} kOhm, "
               f"{vout_core:.4f} V; error {error:.2f} %")
     curve = model_points(folder, parameters, CURVE, float(env["TEMP"]), name="model_curve")
-    core = {peak: row[8] for peak, *_ in [(row[0],) for row in rows] for row in rows if row[0] == peak}
+    core = {row[0]: row[8] for row in rows}
     with open(folder / "curve.csv", "w") as stream:
         stream.write("peak_mv,vout_model_v,vout_core_v\n")
         for peak in CURVE:

@@ -20,6 +20,10 @@ CORE = "rect_core"
 # always its extracted layout, so "configured" reads as extracted.
 VIEWS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 MODEL_BENCH = "model"
+# The model_fit bench prints a figure of the fitted laws alone.
+MODEL_FIT_BENCH = "model_fit"
+# Benches whose deck holds rect_core alone.
+CORE_BENCHES = ("rect", "rect_low")
 # Benches whose deck holds the whole macro (benches/wake.inc): there signoff
 # reads "schematic" for the wake path, while rect_core inside it is always
 # simulated from its extraction.
@@ -39,6 +43,23 @@ MODEL_FIGURES = ("eta_pct", "err_pct", "t_cold_us")
 CORE_PEAKS_MV = (250, 300, 350)
 ETA_SWING_V = 0.1
 POSITIONS = 10
+
+# The main curves in doc/ and the run that each was drawn from; "{run}" is
+# the run that the datasheet is written from, and the others are recorded
+# runs (doc/runs.rst).
+CURVES = (
+    ("rect_model.png", "Rectifier output into 1 uA against RF peak, model and extracted core",
+     "model bench of {run}"),
+    ("qd_iv.png", "Quasi-diode I-V at the ten ladder positions, with eta at +-100 mV", "model bench of {run}"),
+    ("cold_start.png", "Cold start into 1 nF at 350 mV peak, model", "model bench of {run}"),
+    ("release_temp.png", "Release and disconnect levels against temperature, typ, trimmed at 35 C",
+     "make run-release-temp, 2026-12-25, schematic wake path, extracted core"),
+    ("trim_codes.png", "Release level at 35 C against trim code, typ",
+     "make run-trim-codes, 2026-12-25, schematic, first-cut wake path, whose divider has not changed since"),
+    ("top_typ.png", "STORE, VLOAD and OUT through release, whole macro from RF at typ",
+     "signoff sim signoff/skov_harvest.toml top --corner typ, 2026-12-25, schematic wake path, extracted core"),
+    ("rect_core_layout.png", "Layout of the rectifier core", "layout/rect_core.py, the drawn core"),
+)
 
 INTRO = (
     "SKOV-HARVEST is the RF energy-harvesting front end of a batteryless 915 MHz sensor tag on IHP SG13G2. "
@@ -121,6 +142,14 @@ def row_corners(row, corners):
     return tuple(row.get("corners", corners))
 
 
+def need_extracted_core(path):
+    """Fail unless the configuration simulates rect_core from an extraction, as VIEWS assumes."""
+    cells = [cell for cell in read_toml(path).get("cell", []) if cell.get("name") == CORE]
+    if not cells or not cells[0].get("extracted"):
+        raise DatasheetError(f"{path} gives {CORE} no extracted netlist, and the datasheet names the core "
+                             "extracted in every bench that holds it")
+
+
 # Sign-off output
 
 def read_values(path):
@@ -160,7 +189,7 @@ def spec_status(data, path):
             raise DatasheetError(f"{path}: row {item.get('name')} has the status {item.get('status')!r}")
         found[item["name"]] = STATUS[item["status"]] + (", pending" if item.get("pending") else "")
     for note in data["checks"]["spec"].get("notes", []):
-        stretch = re.match(r"stretch row (\S+), (met|missed|not measured)\b", note)
+        stretch = re.match(r"stretch row (\S+), (met|missed|measured|not measured)\b", note)
         if stretch:
             found[stretch[1]] = f"{stretch[2]} (stretch)"
     return found
@@ -212,6 +241,27 @@ def measured_at(rows, values, bench, corner):
             if where == corner:
                 found[row["figure"].split(".", 1)[1]] = (value, netlist)
     return found
+
+
+def fill_from_logs(rows, values, corners, spec, netlist):
+    """signoff keeps no figure at all of a row one of whose runs printed none.
+    For a row of the core's own benches, take each corner's figure from that
+    run's log where it printed one; return the rows so filled."""
+    filled = []
+    for row in rows:
+        bench = bench_of(row)
+        if bench not in CORE_BENCHES or row["name"] in values:
+            continue
+        name = row["figure"].split(".", 1)[1]
+        found = []
+        for corner in row_corners(row, corners):
+            figures = read_log(spec / bench / corner / "run.log", {name})
+            if name in figures:
+                found.append((corner, figures[name], netlist))
+        if found:
+            values[row["name"]] = found
+            filled.append(row["name"])
+    return filled
 
 
 def agree(path, log, measured):
@@ -350,8 +400,10 @@ def read_curve(path):
     table = read_table_csv(path, MODEL_FILES["curve.csv"], optional=("vout_core_v",))
     rising(path, "peak_mv", table["peak_mv"])
     check_range(path, "peak_mv", table["peak_mv"], 50, 1000, "millivolts expected")
+    # The bench's load is an ideal 1 uA sink, so a pump that cannot feed 1 uA
+    # even into 0 V reads below 0 V (down to -1.5 V at 150 mV peak, slow_cold).
     for name in ("vout_model_v", "vout_core_v"):
-        check_range(path, name, table[name], -0.1, 2.0, "volts expected")
+        check_range(path, name, table[name], -2.0, 2.0, "volts expected")
     for peak in CORE_PEAKS_MV:
         near = [core for mv, core in zip(table["peak_mv"], table["vout_core_v"]) if abs(mv - peak) < 0.5]
         if not near or near[0] is None:
@@ -363,7 +415,9 @@ def read_iv(path):
     """{(position, ladder_v): (vd_v, i_a)} of the quasi-diode sweeps."""
     table = read_table_csv(path, MODEL_FILES["iv.csv"])
     check_range(path, "vd_v", table["vd_v"], -1.0, 1.0, "volts expected")
-    check_range(path, "i_a", table["i_a"], -0.01, 0.01, "amperes expected")
+    # 66 mA at +0.3 V at fast_hot, where the second diodes' wells sit two
+    # stages down and their junctions conduct as well.
+    check_range(path, "i_a", table["i_a"], -1.0, 1.0, "amperes expected")
     check_range(path, "ladder_v", table["ladder_v"], 0.0, 2.0, "volts expected")
     sweeps = {}
     for position, ladder, vd, current in zip(table["position"], table["ladder_v"], table["vd_v"], table["i_a"]):
@@ -419,8 +473,11 @@ def fmt(value):
 def view(row, netlist):
     """Schematic, extracted or model, for one figure of a row."""
     bench = bench_of(row)
+    if bench == MODEL_FIT_BENCH:
+        return "model"
     if bench == MODEL_BENCH:
-        return f"model against {VIEWS[netlist]}"
+        # the model bench's netlist holds the extracted core, as the macro's benches do
+        return "model against extracted core" if netlist == "schematic" else f"model against {VIEWS[netlist]}"
     if bench in MACRO_BENCHES and netlist == "schematic":
         return MACRO_VIEW
     return VIEWS[netlist]
@@ -483,6 +540,11 @@ def table(rows, values, statuses=None, corners=CORNERS):
         if figures:
             where, value, netlist = worst(row, figures)
             worst_text = f"{fmt(value)} at {where}" + (f" ({view(row, netlist)})" if mixed else "")
+            # a corner without a figure may hide the worst: say so rather than name a worst
+            unmeasured = [corner for corner in row_corners(row, corners)
+                          if not any(figure[0].split()[0] == corner for figure in figures)]
+            if unmeasured:
+                worst_text = "no figure at " + ", ".join(unmeasured)
             if "min" not in row and "max" not in row:
                 worst_text = "-"
             status = status_text(row, statuses) if statuses is not None else ""
@@ -499,6 +561,10 @@ def table(rows, values, statuses=None, corners=CORNERS):
 def phrase(name):
     if name == MACRO_VIEW:
         return "the schematic wake path with the extracted core"
+    if name.startswith("model against "):
+        return "the model against " + phrase(name[len("model against "):])
+    if name == "extracted core":
+        return "the extracted core"
     text = name.replace("extracted", "the extracted layout").replace("schematic", "the schematic")
     return text if text.startswith("the ") else "the " + text
 
@@ -515,6 +581,15 @@ def provenance(rows, values):
     if len(parts) > 1:
         parts[-1] = "and " + parts[-1]
     return "Figures are from " + (", " if len(parts) > 2 else " ").join(parts) + "."
+
+
+def filled_text(names):
+    """Say which rows' figures came from the benches' logs (fill_from_logs)."""
+    if not names:
+        return ""
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return (" signoff keeps no figure of a row one of whose runs printed none, so the figures of "
+            + listed + " are taken from the bench's log at each corner where it printed one.")
 
 
 def figure_table(lines, corners):
@@ -540,15 +615,20 @@ class Run:
         self.rows = read_rows(signoff / f"{MACRO}.limits.toml") + read_own_rows(signoff / f"{MACRO}.toml")
         self.core_rows = read_rows(signoff / f"{CORE}.limits.toml") + read_own_rows(signoff / f"{CORE}.toml")
         self.corner_vdd = {name: corner["vdd"] for name, corner in read_corners(signoff / f"{MACRO}.limits.toml").items()}
+        need_extracted_core(signoff / f"{MACRO}.toml")
+        need_extracted_core(signoff / f"{CORE}.toml")
 
         report("reading the macro's run")
         self.values = read_values(self.macro_spec / "values.csv")
+        self.filled = fill_from_logs(self.rows, self.values, self.corners, self.macro_spec, "configured")
         macro_report = self.build / MACRO / "report.json"
         self.macro_data = read_report(macro_report)
         self.statuses = spec_status(self.macro_data, macro_report)
 
         report("reading the core's run")
         self.core_values = read_values(self.build / CORE / "spec" / "values.csv")
+        self.core_filled = fill_from_logs(self.core_rows, self.core_values, self.corners,
+                                          self.build / CORE / "spec", "layout")
         core_report = self.build / CORE / "report.json"
         self.core_data = read_report(core_report)
         self.core_statuses = spec_status(self.core_data, core_report)
@@ -725,7 +805,17 @@ def margins_table(run):
 def render_table(run, name):
     """The specification rows alone, for the README."""
     return (f"<!-- Generated by scripts/datasheet.py from {name}; do not edit, run make datasheet. -->\n\n"
-            + provenance(run.rows, run.values) + "\n\n" + table(run.rows, run.values, run.statuses, run.corners))
+            + provenance(run.rows, run.values) + filled_text(run.filled) + "\n\n"
+            + table(run.rows, run.values, run.statuses, run.corners))
+
+
+def curves_section(doc, name):
+    """Links to the plots in doc/, each with its run; a missing one fails."""
+    lines = ["## Curves", ""]
+    for file, title, source in CURVES:
+        need_file(doc / file, "; run make plots")
+        lines += [f"![{title}]({file})", "", f"{title} ({source.format(run=name)}).", ""]
+    return "\n".join(lines)
 
 
 def render(run, name):
@@ -746,7 +836,8 @@ def render(run, name):
         PORTS,
         "## Specification rows",
         "",
-        provenance(run.rows, run.values) + " The status is the sign-off's verdict on each row. \"not measured\" "
+        provenance(run.rows, run.values) + filled_text(run.filled)
+        + " The status is the sign-off's verdict on each row. \"not measured\" "
         "means that the run printed no figure for the row at that corner, and a dash marks a corner at which "
         "the row does not apply. Rows marked (own) are the project's own.",
         "",
@@ -754,7 +845,7 @@ def render(run, name):
         "## Drawn rectifier core",
         "",
         "The rect_core sign-off judges the drawn core on its own, with its DRC, LVS and extraction, and "
-        "simulates the rect bench on the extracted netlist.",
+        "simulates the rect bench on the extracted netlist." + filled_text(run.core_filled),
         "",
         table(run.core_rows, run.core_values, run.core_statuses, corners),
         "## Other figures",
@@ -775,6 +866,7 @@ def render(run, name):
         f"rect_core sign-off of {name} judged. The sign-off's DRC remains the rule gate.",
         "",
         margins_table(run),
+        curves_section(ROOT / "doc", name),
     ]
     return "\n".join(parts)
 

@@ -197,7 +197,7 @@ def plot_iv(folders, run, output):
     notes = []
     for name, folder in folders.items():
         worst = min(datasheet.eta(*sweep) for sweep in datasheet.read_iv(folder / "iv.csv").values())
-        notes.append(f"{name}: worst eta {worst * 100:.1f} %")
+        notes.append(f"{name}: worst eta of these sweeps {worst * 100:.1f} %")
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     ladders = sorted({ladder for _, ladder in sweeps})
     for (position, ladder), (vd, current) in sorted(sweeps.items()):
@@ -208,6 +208,7 @@ def plot_iv(folders, run, output):
     axis.axvline(100, color="grey", linewidth=0.6)
     axis.set_xlabel("anode minus cathode (mV)")
     axis.set_ylabel("|current| (A)")
+    axis.set_ylim(bottom=1e-12)  # the dip to zero current at 0 V says nothing
     axis.set_title(f"Quasi-diode I-V at the ten ladder positions, {corner}, ladder at "
                    f"{' and '.join(f'{ladder:g}' for ladder in ladders)} V\n(model bench, {run})", fontsize=9)
     axis.text(0.02, 0.97, "\n".join(notes), transform=axis.transAxes, va="top", fontsize=7)

@@ -79,7 +79,7 @@ def test_verdicts_of_items_and_of_stretch_notes_are_read():
     assert statuses["hysteresis"] == "missed"
     assert statuses["main_slope"] == "missed, pending"
     assert statuses["iq_hot"] == "missed (stretch)"
-    assert statuses["model_cold_start"] == "met (stretch)"
+    assert statuses["model_cold_start"] == "measured (stretch)"
     assert "quiescent: the specification" not in statuses
 
 
@@ -124,7 +124,8 @@ def test_a_corner_outside_the_row_is_a_dash_and_a_missing_one_not_measured():
     line = row_line(datasheet.table([only_typ], {"quiescent": [("typ", 150.0, "schematic")]}, PASSED), "quiescent")
     assert "| 150 | - | - |" in line
     values = {"release": [("typ", 1.0, "schematic"), ("fast_hot", 1.05, "schematic")]}
-    assert "| 1 | not measured | 1.05 |" in row_line(datasheet.table([RELEASE], values, PASSED), "release")
+    assert "| 1 | not measured | 1.05 | no figure at slow_cold | met |" in row_line(
+        datasheet.table([RELEASE], values, PASSED), "release")
 
 
 def test_a_printed_row_has_no_worst():
@@ -150,6 +151,11 @@ def test_a_bench_of_the_whole_macro_names_the_extracted_core():
     assert datasheet.view(RELEASE, "configured") == "extracted"
 
 
+def test_the_fitted_laws_name_the_model():
+    print("model_eta from the model_fit bench")
+    assert datasheet.view({"name": "model_eta", "figure": "model_fit.eta_pct"}, "schematic") == "model"
+
+
 def test_a_row_of_one_view_shows_it_once():
     print("row whose figures are all extracted")
     values = {"release": [("typ", 1.0, "layout"), ("slow_cold", 0.95, "layout")]}
@@ -173,7 +179,7 @@ def test_model_rows_name_the_model_and_its_netlist():
     values = datasheet.read_values(CASES / "model.csv")
     line = row_line(datasheet.table([AGREEMENT], values, PASSED), "model_agree")
     assert "| model against extracted | 2.5 | 4 | 3 | 4 at slow_cold | met |" in line
-    assert datasheet.view(AGREEMENT, "schematic") == "model against schematic"
+    assert datasheet.view(AGREEMENT, "schematic") == "model against extracted core"
 
 
 def test_sentence_counts_the_rows_of_each_view():
@@ -185,6 +191,9 @@ def test_sentence_counts_the_rows_of_each_view():
     only = {"qd_eta": [("typ", 96.0, "schematic")]}
     assert datasheet.provenance([EFFICIENCY], only) == "Figures are from the schematic (1 row)."
     assert datasheet.provenance([CURRENT], {}) == "No row has a figure yet."
+    model = {"model_agree": [("typ", 3.0, "schematic")], "model_eta": [("typ", 95.0, "schematic")]}
+    assert datasheet.provenance([AGREEMENT, {"name": "model_eta", "figure": "model_fit.eta_pct"}], model) == (
+        "Figures are from the model (1 row) and the model against the extracted core (1 row).")
 
 
 @pytest.mark.parametrize("case", ["garbled.csv", "missing_columns.csv", "absent.csv", "nan.csv",
@@ -337,6 +346,17 @@ def test_a_unit_slip_in_a_model_file_fails(tmp_path, name, column, factor, reade
         getattr(datasheet, reader)(target)
 
 
+def test_a_curve_below_0_v_is_read(tmp_path):
+    print("model curve at slow_cold, where 1 uA pulls the output to -1.50 V at 150 mV")
+    path = tmp_path / "curve.csv"
+    text = (RUN / SPEC / "model" / "typ" / "curve.csv").read_text().splitlines()
+    fields = text[1].split(",")
+    fields[1] = "-1.49651"
+    path.write_text("\n".join([text[0], ",".join(fields)] + text[2:]) + "\n")
+    curve = datasheet.read_curve(path)
+    assert curve["vout_model_v"][0] == pytest.approx(-1.49651)
+
+
 def test_a_curve_without_a_core_point_fails(tmp_path):
     print("curve without the extracted figure at 300 mV")
     path = tmp_path / "curve.csv"
@@ -454,6 +474,45 @@ def test_a_row_left_unmeasured_is_not_measured_in_the_figures_too(run_copy):
     assert "| rect_out | at least 1.2 | V | extracted | 1.39 | not measured | 1.4 |" in text
 
 
+def test_a_row_that_signoff_dropped_is_read_from_the_logs(run_copy):
+    print("rect printed no vout at slow_cold, so signoff kept no rect_out figure at all")
+    values = run_copy / SPEC / "values.csv"
+    for corner, value in (("typ", "1.39"), ("slow_cold", "1.31"), ("fast_hot", "1.40")):
+        replace_line(values, f"rect_out,{corner},{value},V,configured\n", "")
+    replace_line(run_copy / SPEC / "rect" / "slow_cold" / "run.log", "vout = 1.31\n", "")
+    run = collect(run_copy)
+    assert run.filled == ["rect_out"]
+    assert run.values["rect_out"] == [("typ", 1.39, "configured"), ("fast_hot", 1.4, "configured")]
+    text = datasheet.render(run, "run")
+    assert "| rect_out | at least 1.2 | V | extracted | 1.39 | not measured | 1.4 | no figure at slow_cold |" in text
+    assert "the figures of rect_out are taken from the bench's log" in text
+    assert "| -8.10 dBm at 347.5 mV peak | not measured | -5.60 dBm at 347.6 mV peak |" in text
+
+
+def test_a_dropped_row_without_its_log_fails(run_copy):
+    print("rect_out dropped from the values and rect's typ log gone")
+    values = run_copy / SPEC / "values.csv"
+    for corner, value in (("typ", "1.39"), ("slow_cold", "1.31"), ("fast_hot", "1.40")):
+        replace_line(values, f"rect_out,{corner},{value},V,configured\n", "")
+    (run_copy / SPEC / "rect" / "typ" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="run.log"):
+        collect(run_copy)
+
+
+@pytest.mark.parametrize("cell, fails", [('name = "rect_core"\nextracted = "core.spice"', False),
+                                         ('name = "rect_core"\nlayout = "core.gds"', True),
+                                         ('name = "qdiode"\nextracted = "qd.spice"', True)])
+def test_a_configuration_must_simulate_the_extracted_core(tmp_path, cell, fails):
+    print(f"[[cell]] {cell!r}")
+    path = tmp_path / "config.toml"
+    path.write_text(f"[[cell]]\n{cell}\n")
+    if fails:
+        with pytest.raises(datasheet.DatasheetError, match="no extracted netlist"):
+            datasheet.need_extracted_core(path)
+    else:
+        datasheet.need_extracted_core(path)
+
+
 def test_a_report_without_the_core_area_fails(run_copy):
     print("core report without its area")
     path = run_copy / "rect_core" / "report.json"
@@ -483,3 +542,22 @@ def test_an_iq_run_left_unmeasured_is_not_measured(run_copy):
     replace_line(run_copy / SPEC / "values.csv", "quiescent,typ,180.0,nA,schematic\n", "")
     text = datasheet.render(collect(run_copy), "run")
     assert "| not measured | not run | 3900.0 nA at 1.4 V |" in text
+
+
+def test_curves_link_each_plot(tmp_path):
+    print("doc folder with every plot")
+    for file, _, _ in datasheet.CURVES:
+        (tmp_path / file).write_bytes(b"png")
+    text = datasheet.curves_section(tmp_path, "the run of today")
+    assert text.count("![") == len(datasheet.CURVES)
+    assert "![Cold start into 1 nF at 350 mV peak, model](cold_start.png)" in text
+    assert "Cold start into 1 nF at 350 mV peak, model (model bench of the run of today)." in text
+
+
+def test_a_missing_plot_fails(tmp_path):
+    print("doc folder without qd_iv.png")
+    for file, _, _ in datasheet.CURVES:
+        if file != "qd_iv.png":
+            (tmp_path / file).write_bytes(b"png")
+    with pytest.raises(datasheet.DatasheetError, match="qd_iv.png does not exist"):
+        datasheet.curves_section(tmp_path, "run")

@@ -28,7 +28,7 @@ The rectifier core is drawn (`layout/rect_core.py`) and every rectifier
 figure comes from its extracted netlist. The wake path is simulated from its
 schematic, with the extracted core inside the macro. The table gives the
 figures of the whole sign-off run in CI of 2026-12-25 (`.ci/run` on a clean
-clone, `doc/runs.rst`). `signoff/pending` lists every open item, and
+clone of commit 00d47ec, `doc/runs.rst`). `signoff/pending` lists every open item, and
 [doc/datasheet.md](doc/datasheet.md) is generated from the same run.
 
 | row | limit | view | typ | slow_cold | fast_hot | status |
@@ -47,7 +47,7 @@ clone, `doc/runs.rst`). `signoff/pending` lists every open item, and
 | load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.07 mV | 0.50 mV | met |
 | main | one release | schematic wake path, extracted core | 1 | 1 | 1 | met |
 | main_typ | at most 50 mV | schematic wake path, extracted core | 0.60 mV | | | met |
-| model_agree | at most 5 % | model against extracted | 4.26 % | 12.9 % | 1.03 % | missed at slow_cold |
+| model_agree | at most 5 % | model against extracted | 4.29 % | 12.9 % | 1.03 % | missed at slow_cold |
 | model_cold_start (stretch) | printed | model | 87.6 us | 951 us | 12.5 us | printed |
 | model_eta (own) | at least 90 % | model | 95.1 % | | | met |
 | iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 3916 nA | missed |
@@ -129,6 +129,21 @@ within 4.3 % at typ and 1.0 % at fast_hot. At slow_cold the pump cannot feed
 1 uA at 250 and 300 mV even into 0 V, and the error of 12.9 % there is 3 mV
 of a 22 mV output, so model_agree stays open (`doc/runs.rst`).
 
+![Rectifier output against RF peak, model and extracted core](doc/rect_model.png)
+
+Rectifier output into 1 uA against RF peak at the pump input, the model's
+line and the extracted core's points at 250, 300 and 350 mV (model bench of
+the CI run of 2026-12-25, commit 00d47ec). The bench's load is an ideal
+1 uA sink, so below 0 V the pump cannot feed 1 uA even into 0 V.
+
+![Cold start into 1 nF at 350 mV peak, model](doc/cold_start.png)
+
+The model's cold start from 0 V into 1 nF at 350 mV peak (same run): the
+wake path releases after 88 us at typ and 12 us at fast_hot. At slow_cold it
+releases after 952 us, the 1 uA core then pulls STORE down to the disconnect
+level, and the rail cycles on and off, because the pump cannot carry the
+core there.
+
 ## Layout
 
 ![rect_core layout](doc/rect_core_layout.png)
@@ -168,7 +183,9 @@ make test    # unit tests, then signoff run on every configuration (what CI runs
 ```
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
-the open items, its wall time and its CPU time. The run of 2026-12-25 took 2737 s of wall time and 7302 s (122 minutes) of CPU on 8 cores.
+the open items, its wall time and its CPU time. The run of 2026-12-25 on a clean clone
+(`doc/runs.rst`) took 2861 s of wall time and 8610 s (144 minutes) of CPU on 8
+cores.
 
 ## Ports
 
@@ -269,7 +286,7 @@ value moved, which would mean that the mismatch sample changed within the run.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings, their fixes and the test or run that covers each.
+- `doc/design_review.rst`: the review findings, their fixes and the test or run that checks each.
 - `doc/design_notes.rst`: design failures met while building the macro, with cause and fix.
 - `doc/runs.rst`: runs made outside CI, with their commands, corners and dates.
 - `signoff/pending`: every row that is not met and every part that is not built yet.
