@@ -89,6 +89,11 @@ datasheet: setup
 plots: setup
 	$(PYTHON) scripts/plots.py --run "$(RUN_NAME)"
 
+# a fresh whole sign-off run (make test), then its plots and datasheet
+.PHONY: fresh-datasheet
+fresh-datasheet: test
+	$(MAKE) plots datasheet RUN_NAME="$(RUN_NAME)"
+
 # release and disconnect levels at typ against temperature, kept in doc/release_temp.csv
 .PHONY: run-release-temp
 run-release-temp: setup

@@ -107,7 +107,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is written by
 sign-off run in `build/signoff`, with every row at every corner, its view and
 the figures that are no rows. The plots are drawn by `scripts/plots.py`
 (`make plots`) from the recorded runs and from the model bench of the last
-whole run.
+whole run. `make fresh-datasheet RUN_NAME='...'` makes a whole sign-off run
+first (as `make test`, about 50 minutes on 8 cores) and then both.
 
 ## Model
 
