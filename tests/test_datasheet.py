@@ -474,11 +474,16 @@ def test_a_row_left_unmeasured_is_not_measured_in_the_figures_too(run_copy):
     assert "| rect_out | at least 1.2 | V | extracted | 1.39 | not measured | 1.4 |" in text
 
 
-def test_a_row_that_signoff_dropped_is_read_from_the_logs(run_copy):
-    print("rect printed no vout at slow_cold, so signoff kept no rect_out figure at all")
-    values = run_copy / SPEC / "values.csv"
+def drop_rect_out(run):
+    """Take every rect_out figure out of the run's values, as signoff does when one run printed none."""
+    values = run / SPEC / "values.csv"
     for corner, value in (("typ", "1.39"), ("slow_cold", "1.31"), ("fast_hot", "1.40")):
         replace_line(values, f"rect_out,{corner},{value},V,configured\n", "")
+
+
+def test_a_row_that_signoff_dropped_is_read_from_the_logs(run_copy):
+    print("rect printed no vout at slow_cold, so signoff kept no rect_out figure at all")
+    drop_rect_out(run_copy)
     replace_line(run_copy / SPEC / "rect" / "slow_cold" / "run.log", "vout = 1.31\n", "")
     run = collect(run_copy)
     assert run.filled == ["rect_out"]
@@ -491,9 +496,7 @@ def test_a_row_that_signoff_dropped_is_read_from_the_logs(run_copy):
 
 def test_a_dropped_row_without_its_log_fails(run_copy):
     print("rect_out dropped from the values and rect's typ log gone")
-    values = run_copy / SPEC / "values.csv"
-    for corner, value in (("typ", "1.39"), ("slow_cold", "1.31"), ("fast_hot", "1.40")):
-        replace_line(values, f"rect_out,{corner},{value},V,configured\n", "")
+    drop_rect_out(run_copy)
     (run_copy / SPEC / "rect" / "typ" / "run.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="run.log"):
         collect(run_copy)
