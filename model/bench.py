@@ -406,6 +406,15 @@ def fitted_eta(parameters, vt, levels=(1.2, 1.4), swing=0.1):
     return worst
 
 
+def sweep_and_fit(folder, env, vt):
+    """The quasi-diode sweeps and their fitted laws, with each fit's error printed."""
+    run_ngspice(folder, "sweep", sweep_deck(env["HEADER"], env["NETLIST"]))
+    parameters, errors = fit_diode(folder, vt)
+    for name, value in errors.items():
+        print(f"fit {name}: rms log error {value:.3f}")
+    return parameters
+
+
 def main_fit():
     """The quasi-diode sweeps and the fit alone: the fitted laws' eta. A bench
     of its own, because it needs no extracted core, so that a fault in the
@@ -414,10 +423,7 @@ def main_fit():
     folder = Path(env["DIR"])
     vt = fit.thermal_voltage(float(env["TEMP"]))
     write_spiceinit(folder)
-    run_ngspice(folder, "sweep", sweep_deck(env["HEADER"], env["NETLIST"]))
-    parameters, errors = fit_diode(folder, vt)
-    for name, value in errors.items():
-        print(f"fit {name}: rms log error {value:.3f}")
+    parameters = sweep_and_fit(folder, env, vt)
     print(f"eta_pct = {fitted_eta(parameters, vt):.4f}")
     return 0
 
@@ -425,16 +431,14 @@ def main_fit():
 def main():
     env = environment()
     folder = Path(env["DIR"])
-    vt = fit.thermal_voltage(float(env["TEMP"]))
+    temp = float(env["TEMP"])
+    vt = fit.thermal_voltage(temp)
     write_spiceinit(folder, extra=[compile_model(folder, "rectifier"), compile_model(folder, "detector")])
-    run_ngspice(folder, "sweep", sweep_deck(env["HEADER"], env["NETLIST"]))
+    parameters = sweep_and_fit(folder, env, vt)
     run_ngspice(folder, "positions", positions_deck(env["HEADER"], env["NETLIST"]))
     write_iv(folder)
-    parameters, errors = fit_diode(folder, vt)
     parameters.update(ladder(folder, env["HEADER"], env["NETLIST"]))
     (folder / "parameters.txt").write_text(model_card(parameters) + "\n")
-    for name, value in errors.items():
-        print(f"fit {name}: rms log error {value:.3f}")
 
     rows, worst = agreement(folder, env, parameters)
     for peak, vout_model, level, current, current_model, drift, drift_lower, resistance, vout_core, error in rows:
@@ -442,7 +446,7 @@ def main():
               f"{current * 1e6:.4f} uA (moved {drift * 1e9:.1f} nA, {drift_lower * 1e9:.1f} nA 30 mV lower), "
               f"the model {current_model * 1e6:.4f} uA; core {resistance / 1e3:.1f} kOhm, "
               f"{vout_core:.4f} V; error {error:.2f} %")
-    curve = model_points(folder, parameters, CURVE, float(env["TEMP"]), name="model_curve")
+    curve = model_points(folder, parameters, CURVE, temp, name="model_curve")
     core = {row[0]: row[8] for row in rows}
     with open(folder / "curve.csv", "w") as stream:
         stream.write("peak_mv,vout_model_v,vout_core_v\n")
@@ -458,7 +462,7 @@ def main():
                 "Nwake store vload 0 detector_fit"
     print(f"wake release {wake['release']:.4f} V, disconnect {wake['disconnect']:.4f} V, "
           f"quiescent {wake['iq'] * 1e9:.1f} nA, on-resistance {wake['ron'] / 1e3:.2f} kOhm")
-    print(f"t_cold_us = {cold_start(folder, parameters, wake_line, float(env["TEMP"])):.2f}")
+    print(f"t_cold_us = {cold_start(folder, parameters, wake_line, temp):.2f}")
     print(f"err_pct = {worst:.4f}")
     print(f"eta_pct = {fitted_eta(parameters, vt):.4f}")
     return 0
