@@ -502,10 +502,15 @@ def views_of(row, figures):
     return sorted({view(row, netlist) for _, _, netlist in figures})
 
 
+def figures_at(figures, corner):
+    """The figures of one corner, its mismatch samples included."""
+    return [figure for figure in figures if figure[0].split()[0] == corner]
+
+
 def corner_text(row, figures, corner, mixed=False, corners=CORNERS):
     if corner not in row_corners(row, corners):
         return "-"
-    chosen = [figure for figure in figures if figure[0].split()[0] == corner]
+    chosen = figures_at(figures, corner)
     values = [value for _, value, _ in chosen]
     if not values:
         return "not measured"
@@ -541,8 +546,7 @@ def table(rows, values, statuses=None, corners=CORNERS):
             where, value, netlist = worst(row, figures)
             worst_text = f"{fmt(value)} at {where}" + (f" ({view(row, netlist)})" if mixed else "")
             # a corner without a figure may hide the worst: say so rather than name a worst
-            unmeasured = [corner for corner in row_corners(row, corners)
-                          if not any(figure[0].split()[0] == corner for figure in figures)]
+            unmeasured = [corner for corner in row_corners(row, corners) if not figures_at(figures, corner)]
             if unmeasured:
                 worst_text = "no figure at " + ", ".join(unmeasured)
             if "min" not in row and "max" not in row:
