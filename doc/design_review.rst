@@ -296,7 +296,7 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Narrow trim trials in thr and top, top ended after release, RF runs
        started from a settled ladder.
-     - ``.ci/run`` prints the whole run's CPU time: 8610 s (144 minutes) in 2861 s of wall time on 8 cores (CI run of 2026-12-25 on a clean clone of commit 00d47ec).
+     - ``.ci/run`` prints the whole run's CPU time: 8610 s (144 minutes) in 2861 s of wall time on 8 cores (CI run of 2026-12-25 on a clean clone of commit 00d47ec); two later runs of the same benches took 8623 s and 9297 s, the last above 150 minutes on a slower host (``signoff/pending``, ci_cpu).
    * - PR6
      - The plan dropped the measurement of two kit rules that the
        specification asks for.

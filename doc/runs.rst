@@ -28,6 +28,16 @@ mismatch sample 3 two operating points were found only by ngspice's
 transient fallback after gmin and source stepping failed; that sample's
 release level, 0.976 V, lies inside the other samples' spread.
 
+The same work ran twice more on clean clones of later commits that changed
+only documents, the datasheet script and the model bench's code, not its
+decks: commit 151bb0b between 15:37 and 16:24 (2828 s of wall time, 8623 s
+of CPU) and commit 3d88cd6 between 16:34 and 17:25 (3030 s, 9297 s, that is
+155 minutes), each with exit status 0, the same verdicts and a values.csv
+identical to the first run's. In the last run every bench took about 8 %
+longer (top 3931 s against 3623 s over its three corners, thr 1454 s
+against 1351 s), so the host ran slower, and the CPU total passed the
+150 minutes that the project allows (``signoff/pending``, ci_cpu).
+
 Earlier CI run of the corners' work
 -----------------------------------
 

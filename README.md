@@ -186,7 +186,9 @@ make test    # unit tests, then signoff run on every configuration (what CI runs
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
 the open items, its wall time and its CPU time. The run of 2026-12-25 on a clean clone
 (`doc/runs.rst`) took 2861 s of wall time and 8610 s (144 minutes) of CPU on 8
-cores.
+cores. Two later runs of the same benches took 8623 s and 9297 s (155
+minutes, on a host that ran every bench about 8 % slower), so the CPU total
+lies at the edge of the 150 minutes that the project allows.
 
 ## Ports
 
