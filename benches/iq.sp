@@ -52,5 +52,8 @@ else
 end
 destroy $curplot
 
+* Take the feed off again, so that the persistence check runs as it did first
+alterparam feed_stop = 0
+
 .include ctl/persist.ctl
 .endc

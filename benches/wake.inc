@@ -5,7 +5,7 @@
 
 * trim code and STORE source, changed between runs by alterparam
 .param b0=0 b1=0 b2=0 b3=1
-.param s0=0.6 t1=700u s1=1.3 t2=1400u s2=0.6 rsrc=1k ic_store=0.6
+.param s0=0.6 t1=700u s1=1.3 t2=1400u s2=0.6 dt3=1u ds3=0 rsrc=1k ic_store=0.6
 .param iload=1u force_code=-1 rf_amp=0
 .csparam vdd_level = {vdd}
 
@@ -16,8 +16,10 @@
 .csparam force_code = {force_code}
 .save v(STORE) v(VLOAD) v(xdut.out) v(xdut.hystb) v(xdut.vref) v(xdut.ready) i(Vsrc)
 
-* STORE from a Thevenin source, with the board's storage capacitor
-Vsrc src 0 PWL(0 {s0} {t1} {s1} {t2} {s2})
+* STORE from a Thevenin source, with the board's storage capacitor. The
+* fourth point lies dt3 after t2 and ds3 above s2; a bench that moves it
+* puts it back to 1 us and 0 V.
+Vsrc src 0 PWL(0 {s0} {t1} {s1} {t2} {s2} {t2 + dt3} {s2 + ds3})
 Rsrc src STORE {rsrc}
 Cstore STORE 0 1n
 .ic v(STORE)={ic_store}

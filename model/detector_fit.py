@@ -74,7 +74,6 @@ Bprobe VLOAD 0 I = 1e-6 * V(probe_ua) * 0.5 * (1 + tanh((V(VLOAD) - 0.4) / 0.05)
 
 .control
 set num_threads=1
-set narrow_trim
 .include {ctl}/trim.ctl
 
 * Place the windows about the trimmed release level
@@ -99,21 +98,22 @@ let det_load_probe = -1
 let det_disconnect = -1
 let det_t_fall = -1
 
-* Ramp STORE up through release at the corner temperature, core at 1 uA
-alterparam s0 = 0.6
+* Ramp STORE up through release at the corner temperature, core at 1 uA, from
+* 0 V, where the operating point is found directly
+alterparam s0 = 0
 alterparam t1 = $&rise_start
 alterparam s1 = $&rise_from
 alterparam t2 = $&rise_end
 alterparam s2 = $&rise_to
 alterparam rsrc = 1k
-alterparam ic_store = 0.6
+alterparam ic_store = 0
 alterparam iload = 1u
 reset
 tran 0.2u $&rise_end 0 0.2u
 let v_rise = -1
 let t_rise = -1
-meas tran v_rise find v(store) when v(xdut.out)=v(xdut.hystb) rise=1
-meas tran t_rise when v(xdut.out)=v(xdut.hystb) rise=1
+meas tran v_rise find v(store) when v(xdut.out)=v(xdut.hystb) rise=1 td=18u
+meas tran t_rise when v(xdut.out)=v(xdut.hystb) rise=1 td=18u
 let const.det_release = v_rise
 let const.det_t_rise = t_rise
 destroy $curplot

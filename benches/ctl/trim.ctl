@@ -1,9 +1,9 @@
 * trim search at 35 C
-* Rising ramps at 1 mV/us from 0.6 to 1.3 V find, bit by bit, the largest code
-* that releases at or below 1.00 V, and the nearer of it and the next code is kept.
-* force_code >= 0 skips the search. A bench that sets narrow_trim ramps each trial
-* only through 0.85 to 1.15 V (trial.ctl), which places every code on the right side
-* of the target and measures the two codes next to it.
+* Rising ramps at 1 mV/us from 0.85 to 1.15 V (trial.ctl) find, bit by bit, the largest
+* code that releases at or below 1.00 V, and the nearer of it and the next code is kept.
+* force_code >= 0 skips the search. Each trial stops once OUT has risen, and only the two
+* codes next to the target need their level, so a code outside the window is only placed
+* on its side of the target.
 setplot const
 let nvref = 0
 let vref35 = vector(2) * 0
@@ -14,6 +14,7 @@ let target = 1.0
 let vr_at = vector(16) * 0 + 9
 let tried = vector(16) * 0
 let code_trim = 0
+let trim_release = 9
 let phase = 0
 if force_code >= 0
   let code_trim = force_code
@@ -36,17 +37,15 @@ while phase < 6
   if trial >= 0
     if tried[trial] = 0
       .include setcode.ctl
-      let trial_stop = 700u
-      .include rise.ctl
-      if $?narrow_trim
-        let trial_stop = 325u
-        .include trial.ctl
-      end
+      .include trial.ctl
       reset
       option temp=35
-      tran 0.2u $&trial_stop 0 0.2u
+      * 18 us in, STORE has passed 0.5 V and READY has released the comparator's hold
+      stop when v(xdut.out) > 0.6
+      tran 0.2u 330u 0 0.2u
       let trim_vr = 9
-      meas tran trim_vr find v(store) when v(xdut.out)=v(xdut.hystb) rise=1
+      meas tran trim_vr find v(store) when v(xdut.out)=v(xdut.hystb) rise=1 td=18u
+      delete all
       let const.vr_at[const.trial] = trim_vr
       let const.tried[const.trial] = 1
       destroy $curplot
