@@ -111,3 +111,8 @@ run-pnp: setup
 run-rect-halving: setup layout
 	for corner in typ slow_cold fast_hot; do \
 	  $(SIM) rect --corner $$corner --at points=320 --out build/runs/rect_half_$$corner; done
+
+# header resistance against STORE at every corner, beside the detector fit
+.PHONY: run-header
+run-header: setup layout
+	signoff sim benches/recorded.toml header detector --corner typ,slow_cold,fast_hot -j 2 --out build/runs/header

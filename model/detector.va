@@ -12,6 +12,8 @@ module detector(store, vload, vss);
     (* type="instance" *) parameter real vdisconnect = 0.836 from (0:vrelease);
     (* type="instance" *) parameter real iq = 176.5e-9 from [0:inf);
     (* type="instance" *) parameter real ron = 5e3 from (0:inf);
+    (* type="instance" *) parameter real vron = 1.2 from (0:inf);
+    (* type="instance" *) parameter real vton = 0.5 from [0:vron);
     (* type="instance" *) parameter real goff = 1e-10 from [0:inf);
     (* type="instance" *) parameter real rdis = 10e3 from (0:inf);
     (* type="instance" *) parameter real tau = 2e-6 from (0:inf);
@@ -21,7 +23,7 @@ module detector(store, vload, vss);
     // state (|x| above 0.97 at gain 20) gives a fully on or fully off switch.
     localparam real steepness = 20;
 
-    real knee, drive, center, slope, x, on;
+    real knee, drive, center, slope, x, on, overdrive;
 
     analog begin
         // fold of x = tanh(gain x + u): gain (1 - knee^2) = 1
@@ -39,9 +41,11 @@ module detector(store, vload, vss);
         I(state, vss) <+ x - tanh(gain * x + slope * (V(store, vss) - center));
         I(state, vss) <+ ddt(tau * x);
 
-        // header: g = goff + on / ron
+        // header in triode: g = goff + on (STORE - vton) / (ron (vron - vton)),
+        // with the overdrive kept above about 5 mV
         on = 0.5 * (1 + tanh(steepness * x));
-        I(store, vload) <+ (goff + on / ron) * V(store, vload);
+        overdrive = 0.5 * (V(store, vss) - vton + sqrt(pow(V(store, vss) - vton, 2) + 1e-4));
+        I(store, vload) <+ (goff + on * overdrive / (ron * (vron - vton))) * V(store, vload);
 
         // load discharge while off: g = (1 - on) / rdis
         I(vload, vss) <+ (1 - on) / rdis * V(vload, vss);

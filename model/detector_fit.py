@@ -41,6 +41,8 @@ FIGURES = {
     "det_iq_na": "iq_na",
     "det_store_probe": "store_probe",
     "det_load_probe": "load_probe",
+    "det_store_low": "store_low",
+    "det_load_low": "load_low",
     "det_store_idle": "store_idle",
     "det_load_idle": "load_idle",
 }
@@ -88,6 +90,9 @@ let rise_start = 30e-6
 let rise_end = rise_start + (rise_to - rise_from) / {slope}
 let fall_start = 470e-6
 let fall_end = fall_start + (fall_from - fall_to) / {slope}
+let low_at = fall_start + 5e-6
+let probe_end = low_at + 1e-6
+let probe_off = low_at + 2e-6
 let det_release = -1
 let det_t_rise = -1
 let det_iq_na = 0
@@ -95,6 +100,8 @@ let det_store_idle = -1
 let det_load_idle = -1
 let det_store_probe = -1
 let det_load_probe = -1
+let det_store_low = -1
+let det_load_low = -1
 let det_disconnect = -1
 let det_t_fall = -1
 
@@ -119,8 +126,10 @@ let const.det_t_rise = t_rise
 destroy $curplot
 
 * Hold STORE at {level} V from its operating point with the core idle for the
-* quiescent current, load the rail with {probe_ua} uA for the on-resistance, then
-* ramp STORE down through disconnect with the probe at 1 uA.
+* quiescent current, load the rail with {probe_ua} uA for the on-resistance, and
+* keep that load while STORE falls to the top of the disconnect window, where the
+* header's gate drive is lowest. Then ramp STORE down through disconnect with the
+* probe at 1 uA.
 setplot const
 alterparam rsrc = 1e12
 alterparam rwin = 1k
@@ -133,8 +142,8 @@ alterparam wt3 = $&fall_end
 alterparam w3 = $&fall_to
 alterparam pt1 = 400u
 alterparam pt2 = 401u
-alterparam pt3 = 450u
-alterparam pt4 = 451u
+alterparam pt3 = $&probe_end
+alterparam pt4 = $&probe_off
 alterparam p2 = {probe_ua}
 alterparam p4 = 1
 alterparam ic_store = {level}
@@ -146,6 +155,8 @@ let store_idle = -1
 let load_idle = -1
 let store_probe = -1
 let load_probe = -1
+let store_low = -1
+let load_low = -1
 let v_fall = -1
 let t_fall = -1
 meas tran i_store avg i(vwin) from=300u to=400u
@@ -153,6 +164,8 @@ meas tran store_idle find v(store) at=399u
 meas tran load_idle find v(vload) at=399u
 meas tran store_probe find v(store) at=449u
 meas tran load_probe find v(vload) at=449u
+meas tran store_low find v(store) at=$&low_at
+meas tran load_low find v(vload) at=$&low_at
 meas tran v_fall find v(store) when v(xdut.out)=v(xdut.hystb) fall=1 td=450u
 meas tran t_fall when v(xdut.out)=v(xdut.hystb) fall=1 td=450u
 let const.det_iq_na = -i_store * 1e9
@@ -160,6 +173,8 @@ let const.det_store_idle = store_idle
 let const.det_load_idle = load_idle
 let const.det_store_probe = store_probe
 let const.det_load_probe = load_probe
+let const.det_store_low = store_low
+let const.det_load_low = load_low
 let const.det_disconnect = v_fall
 let const.det_t_fall = t_fall
 destroy $curplot
@@ -180,7 +195,7 @@ if (det_t_fall lt fall_start + {settled} / {slope}) or (det_t_fall gt fall_end)
   echo detector: disconnect outside its window
 end
 print det_code det_trim_release det_release det_disconnect det_iq_na
-print det_store_idle det_load_idle det_store_probe det_load_probe
+print det_store_idle det_load_idle det_store_probe det_load_probe det_store_low det_load_low
 .endc
 .end
 """
@@ -238,7 +253,7 @@ def parse_log(text):
 
     # reject the sentinels of a failed measurement
     for key in ("release", "disconnect", "trim_release", "store_idle", "load_idle",
-                "store_probe", "load_probe"):
+                "store_probe", "load_probe", "store_low", "load_low"):
         if not 0 < values[key] < 2:
             raise SweepError(f"{key} = {values[key]} V: the measurement failed")
     if values["code"] != round(values["code"]) or not 0 <= values["code"] <= 15:
@@ -248,8 +263,13 @@ def parse_log(text):
     if values["iq_na"] <= 0:
         raise SweepError(f"quiescent current of {values['iq_na']} nA flows out of STORE")
 
+    if values["load_low"] < 0.9 * values["store_low"]:
+        raise SweepError(f"the load rail is at {values['load_low']:.3f} V at STORE = {values['store_low']:.3f} V, "
+                         "so the header is off where its low-level resistance is taken")
+
     probe_drop = values["store_probe"] - values["load_probe"]
     idle_drop = values["store_idle"] - values["load_idle"]
+    low_drop = values["store_low"] - values["load_low"]
     return {
         "code": int(values["code"]),
         "trim_release": values["trim_release"],
@@ -258,6 +278,9 @@ def parse_log(text):
         "hysteresis": values["release"] - values["disconnect"],
         "iq": values["iq_na"] * 1e-9,
         "ron": (probe_drop - idle_drop) / PROBE_CURRENT,
+        "store_high": values["store_probe"],
+        "ron_low": (low_drop - idle_drop) / PROBE_CURRENT,
+        "store_low": values["store_low"],
     }
 
 
@@ -280,12 +303,25 @@ def fit(measured):
     hysteresis = float(measured["hysteresis"])
     iq = float(measured["iq"])
     ron = float(measured["ron"])
+    ron_low = float(measured["ron_low"])
+    store_high = float(measured["store_high"])
+    store_low = float(measured["store_low"])
     if not 0 < hysteresis < release:
         raise ValueError(f"hysteresis {hysteresis} V does not lie between 0 and the release level {release} V")
     if iq <= 0:
         raise ValueError(f"quiescent current {iq} A is not positive")
     if ron <= 0:
         raise ValueError(f"on-resistance {ron} ohm is not positive")
+    if not store_low < store_high:
+        raise ValueError(f"the low-level point at {store_low} V does not lie below the {store_high} V point")
+    if not ron_low > ron:
+        raise ValueError(f"on-resistance {ron_low} ohm at {store_low} V is not above {ron} ohm at {store_high} V")
+
+    # header in triode: the conductance grows as STORE - vton, so that
+    # ron x (store_high - vton) = ron_low x (store_low - vton)
+    vton = (ron_low * store_low - ron * store_high) / (ron_low - ron)
+    if not 0 < vton < store_low:
+        raise ValueError(f"the header's fitted threshold {vton} V does not lie between 0 and {store_low} V")
 
     # detector.va places its loop's folds at these two levels itself
     return {
@@ -293,6 +329,8 @@ def fit(measured):
         "vdisconnect": release - hysteresis,
         "iq": iq,
         "ron": ron,
+        "vron": store_high,
+        "vton": vton,
         "goff": GOFF,
         "rdis": RDIS,
         "tau": TAU,
@@ -302,7 +340,7 @@ def fit(measured):
 
 def instance_line(parameters):
     """Parameter text of a detector.va instance line."""
-    order = ["vrelease", "vdisconnect", "iq", "ron", "goff", "rdis", "tau", "gain"]
+    order = ["vrelease", "vdisconnect", "iq", "ron", "vron", "vton", "goff", "rdis", "tau", "gain"]
     missing = [name for name in order if name not in parameters]
     if missing:
         raise KeyError(f"no value for {', '.join(missing)}")
@@ -343,6 +381,9 @@ def main(argv=None):
     print(f"hysteresis = {measured['hysteresis']:.6f}")
     print(f"iq_na = {measured['iq'] * 1e9:.2f}")
     print(f"ron_ohm = {measured['ron']:.1f}")
+    print(f"store_low = {measured['store_low']:.6f}")
+    print(f"ron_low_ohm = {measured['ron_low']:.1f}")
+    print(f"vton = {parameters['vton']:.4f}")
     return 0
 
 

@@ -15,9 +15,11 @@ CASES = Path(__file__).parent / "cases" / "detector"
 SCRIPT = ROOT / "model" / "detector_fit.py"
 
 
-def measured(release, hysteresis, iq=176.5e-9, ron=720.0):
+def measured(release, hysteresis, iq=176.5e-9, ron=720.0, vton=0.5, store_high=1.1, store_low=0.92):
+    """Figures of a sweep whose header follows the triode law with threshold vton."""
     return {"code": 9, "trim_release": 1.004, "release": release, "disconnect": release - hysteresis,
-            "hysteresis": hysteresis, "iq": iq, "ron": ron}
+            "hysteresis": hysteresis, "iq": iq, "ron": ron, "store_high": store_high,
+            "ron_low": ron * (store_high - vton) / (store_low - vton), "store_low": store_low}
 
 
 # fit
@@ -36,6 +38,33 @@ def test_fit_places_disconnect_one_hysteresis_below_release():
     assert parameters["vdisconnect"] == pytest.approx(0.897, abs=1e-9)
     assert parameters["iq"] == pytest.approx(3.92e-6, rel=1e-9)
     assert parameters["ron"] == pytest.approx(450.0, rel=1e-9)
+
+
+def test_fit_finds_the_header_threshold_from_two_levels():
+    for vton in (0.45, 0.62):
+        print(f"fit: header threshold {vton} V, 720 Ohm at 1.1 V")
+        parameters = detector_fit.fit(measured(1.0003, 0.1643, ron=720.0, vton=vton))
+        assert parameters["vton"] == pytest.approx(vton, abs=1e-9)
+        assert parameters["vron"] == pytest.approx(1.1, abs=1e-12)
+        assert parameters["ron"] == pytest.approx(720.0, rel=1e-12)
+
+
+def test_fit_rejects_a_header_that_does_not_follow_its_gate_drive():
+    print("fit: the low level's resistance below the high level's must be refused")
+    figures = measured(1.0003, 0.1643, ron=720.0)
+    figures["ron_low"], figures["ron"] = figures["ron"], figures["ron_low"]
+    with pytest.raises(ValueError):
+        detector_fit.fit(figures)
+    print("fit: a threshold below 0 V must be refused")
+    figures = measured(1.0003, 0.1643, ron=720.0)
+    figures["ron_low"] = 1.05 * figures["ron"]
+    with pytest.raises(ValueError):
+        detector_fit.fit(figures)
+    print("fit: the low point above the high point must be refused")
+    figures = measured(1.0003, 0.1643, ron=720.0)
+    figures["store_low"] = 1.15
+    with pytest.raises(ValueError):
+        detector_fit.fit(figures)
 
 
 def test_fit_rejects_a_hysteresis_of_the_wrong_sign_or_size():
@@ -58,7 +87,7 @@ def test_instance_line_names_every_parameter():
     assert float(words["vdisconnect"]) == pytest.approx(0.836, rel=1e-6)
     assert float(words["iq"]) == pytest.approx(176.5e-9, rel=1e-6)
     assert float(words["ron"]) == pytest.approx(720.0, rel=1e-6)
-    assert set(words) == {"vrelease", "vdisconnect", "iq", "ron", "goff", "rdis", "tau", "gain"}
+    assert set(words) == {"vrelease", "vdisconnect", "iq", "ron", "vron", "vton", "goff", "rdis", "tau", "gain"}
     del parameters["iq"]
     with pytest.raises(KeyError):
         detector_fit.instance_line(parameters)
@@ -75,10 +104,13 @@ def test_sweep_figures_are_read_with_their_units():
     assert figures["hysteresis"] == pytest.approx(0.18, abs=1e-9)
     assert figures["iq"] == pytest.approx(200e-9, rel=1e-9)
     assert figures["ron"] == pytest.approx(1000.0, rel=1e-6)
+    assert figures["store_high"] == pytest.approx(1.189, abs=1e-9)
+    assert figures["ron_low"] == pytest.approx(1990.0, rel=1e-6)
+    assert figures["store_low"] == pytest.approx(0.92, abs=1e-9)
 
 
 @pytest.mark.parametrize("case", ["garbled", "missing", "failed_measure", "moved_vref", "outside_window",
-                                  "not_released", "twice", "timestep"])
+                                  "not_released", "twice", "timestep", "off_at_low", "missing_low"])
 def test_a_bad_sweep_fails(case):
     print(f"parse: {case}.log must fail")
     with pytest.raises(detector_fit.SweepError):
@@ -125,9 +157,12 @@ meas tran i_off find i(vstore) at=10m
 meas tran v_store_on find v(store) at=40m
 meas tran v_load_on find v(vload) at=40m
 meas tran i_on find i(vstore) at=40m
+meas tran v_store_mid find v(store) at=60m
+meas tran v_load_mid find v(vload) at=60m
 let iq_off = -i_off
 let ron_on = (v_store_on - v_load_on) / (v_load_on / 100k)
-print v_on v_off iq_off ron_on
+let ron_mid = (v_store_mid - v_load_mid) / (v_load_mid / 100k)
+print v_on v_off iq_off ron_on ron_mid
 .endc
 .end
 """
@@ -170,3 +205,8 @@ def test_model_switches_at_its_levels(tmp_path, release, hysteresis, iq, ron):
     # discharge holds the rail at VSS.
     assert figure(result.stdout, "iq_off") == pytest.approx(iq, rel=0.01)
     assert figure(result.stdout, "ron_on") == pytest.approx(ron, rel=0.01)
+
+    # at 0.9 V on the falling ramp the header follows its gate drive
+    expected = ron * (1.1 - parameters["vton"]) / (0.9 - parameters["vton"])
+    print(f"model: {figure(result.stdout, 'ron_mid'):.1f} Ohm at 0.9 V, {expected:.1f} Ohm expected")
+    assert figure(result.stdout, "ron_mid") == pytest.approx(expected, rel=0.01)
