@@ -273,34 +273,230 @@ def model_points(folder, parameters, peaks, temp, held=None, name="model"):
 
 # Extracted core held at a level
 
-CYCLE = 1 / 915e6
+CARRIER = 915e6
+HELD_VECTORS = ("i(vheld)",) + tuple(f"v({node})" for node in LADDER)
 
 
-def held_deck(header, netlist, peak, level, ladder_start, points=160, cycles=2400):
-    """The extracted core from an ideal source of the given peak, OUT held at
-    level, every ladder node started from the model's operating point."""
-    step = CYCLE / points
+def held_deck(header, netlist, peak, level, ladder_start, name, carrier=CARRIER, points=160, cycles=600):
+    """The extracted core from an ideal source of the given peak and carrier,
+    OUT held at level, every ladder node started from ladder_start. Writes the
+    current into the held level and the ladder's nodes to NAME.txt."""
+    period = 1 / carrier
+    step = period / points
     ic = " ".join(f"v({node})={value:.6f}" for node, value in zip(LADDER, ladder_start))
-    window = cycles // 3
     return "\n".join([
         "* Extracted core held at one level", f".include {header}", f".include {netlist}", probed_core(netlist),
-        f"Vrf rf 0 dc 0 sin(0 {peak} 915meg)", f"Vheld out 0 dc {level}",
+        f"Vrf rf 0 dc 0 sin(0 {peak} {carrier:.6g})", f"Vheld out 0 dc {level}",
         "Xcore rf out 0 " + " ".join(LADDER) + " rect_core_probed",
-        f".ic {ic}", ".control",
-        f"tran {step:.6g} {cycles * CYCLE:.6g} 0 {step:.6g}",
-        f"meas tran early avg i(vheld) from={(cycles - 2 * window) * CYCLE:.6g} to={(cycles - window) * CYCLE:.6g}",
-        f"meas tran late avg i(vheld) from={(cycles - window) * CYCLE:.6g} to={cycles * CYCLE:.6g}",
-        "echo held $&early $&late", ".endc", ".end"]) + "\n"
+        f".ic {ic}", ".control", "set wr_singlescale", "save " + " ".join(HELD_VECTORS),
+        # one step past the last cycle, so that the last window ends inside the data
+        f"tran {step:.12g} {cycles * period + step:.12g} 0 {step:.12g}",
+        f"wrdata {name}.txt " + " ".join(HELD_VECTORS), ".endc", ".end"]) + "\n"
 
 
-def held_current(folder, name, header, netlist, peak, level, ladder_start):
-    """Mean current that the core delivers into the held level, with its change between two windows."""
-    log = run_ngspice(folder, name, held_deck(header, netlist, peak, level, ladder_start))
-    found = re.findall(r"^held\s+(\S+)\s+(\S+)", log, re.M)
-    if not found:
-        raise BenchError(f"{name}: the held run printed no current")
-    early, late = (float(x) for x in found[-1])
-    return late, late - early
+def window_means(time, values, edges):
+    """Mean of values between consecutive edges, from the trapezoid integral
+    interpolated at each edge.
+
+    The current into the held level carries a displacement current some
+    thousand times its mean at the carrier, so the mean is taken from the
+    integral at whole cycles. ngspice's meas avg read tens to hundreds of nA
+    off here, depending on the window's length."""
+    time, values, edges = (np.asarray(x, float) for x in (time, values, edges))
+    if time.ndim != 1 or values.shape[:1] != time.shape or len(time) < 2:
+        raise BenchError("the waveform needs one time column and as many rows of values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.diff(time) > 0)):
+        raise BenchError("the waveform is garbled: its time does not rise or a value is not finite")
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0) or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise BenchError(f"windows from {edges[0]:.4g} to {edges[-1]:.4g} s lie outside the waveform "
+                         f"({time[0]:.4g} to {time[-1]:.4g} s) or do not rise")
+    steps = np.diff(time)
+    shape = (-1,) + (1,) * (values.ndim - 1)
+    integral = np.concatenate([np.zeros((1,) + values.shape[1:]),
+                               np.cumsum(0.5 * (values[1:] + values[:-1]) * steps.reshape(shape), axis=0)])
+    at_edges = np.stack([np.interp(edges, time, column) for column in integral.reshape(len(time), -1).T], axis=-1)
+    means = np.diff(at_edges, axis=0) / np.diff(edges)[:, None]
+    return means.reshape((len(edges) - 1,) + values.shape[1:])
+
+
+def held_run(folder, name, header, netlist, peak, level, ladder_start, carrier=CARRIER, points=160, cycles=600,
+             window=100):
+    """Mean current into the held level over each window of cycles, the
+    ladder at the last three window edges, where the source is at zero and
+    rising as at the start of a run, and its mean over the last cycle."""
+    if cycles % window or cycles // window < 3:
+        raise BenchError(f"a held run of {cycles} cycles needs at least three whole windows of {window}")
+    run_ngspice(folder, name, held_deck(header, netlist, peak, level, ladder_start, name, carrier, points, cycles))
+    path = Path(folder) / f"{name}.txt"
+    data = read_table(path, len(HELD_VECTORS))
+    period = 1 / carrier
+    time, ladder_nodes = data[:, 0], data[:, 2:]
+    windows = window_means(time, data[:, 1], period * np.arange(0, cycles + 1, window))
+    edges = period * np.array([cycles - 2 * window, cycles - window, cycles])
+    states = np.array([[np.interp(edge, time, column) for column in ladder_nodes.T] for edge in edges])
+    mean = window_means(time, ladder_nodes, [(cycles - 1) * period, cycles * period])[0]
+    # drop the waveform, some megabytes a run, once it is read
+    path.unlink()
+    return {"windows": windows, "states": states, "mean": tuple(float(x) for x in mean)}
+
+
+def extrapolated_ladder(low, high, low_carrier, high_carrier, carrier=CARRIER):
+    """The ladder at the carrier, extrapolated linearly in the period from
+    its state at the same phase at two lower carriers.
+
+    A node's level at a given phase moves with the period through the ripple
+    that the pump's current leaves on it. A pass started from the cycle means
+    began 15 nA low at typ, and one started from a lower carrier's state
+    carried that carrier's ripple."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != high.shape or not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise BenchError("the two ladders to extrapolate from are garbled")
+    if not carrier > high_carrier > low_carrier > 0:
+        raise BenchError("the ladder is extrapolated from two lower carriers, the lower one first")
+    share = (1 / high_carrier - 1 / carrier) / (1 / low_carrier - 1 / high_carrier)
+    return tuple(float(x) for x in high + share * (high - low))
+
+
+# Quasi-static settle at a hundredth of the carrier, where the ladder's slow
+# modes take a hundredth of the cycles, a leg at a tenth, and a short pass at
+# the carrier from the ladder extrapolated from the two
+SETTLE_CARRIER = CARRIER / 100
+SETTLE_POINTS = 40
+SETTLE_CYCLES = 200
+SETTLE_WINDOW = 50
+SETTLE_CHUNKS = 4
+LEG_CARRIER = CARRIER / 10
+LEG_POINTS = 80
+LEG_CYCLES = 300
+LEG_WINDOW = 50
+PASS_POINTS = 160
+PASS_CYCLES = 200
+PASS_WINDOW = 50
+# A pass that has not settled goes on for an extension at the carrier
+EXTENSION_CYCLES = 400
+# As output voltage through the core's resistance: a change between windows
+# that counts as settled, and the largest change still to come
+QUIET = 0.05e-3
+DRIFT_LIMIT = 1e-3
+# largest difference between two successive ratios of one settling mode
+STEADY = 0.1
+
+
+def settling_ratio(windows, quiet):
+    """Ratio of the last two changes between window means, or None when the
+    last change lies within quiet. Changes that do not shrink, or that swing
+    in sign above quiet, leave the end undecided and fail."""
+    windows = np.asarray(windows, float)
+    if windows.ndim != 1 or len(windows) < 3 or not np.all(np.isfinite(windows)) or not quiet >= 0:
+        raise BenchError("a settling check needs at least three finite window means")
+    before, last = windows[-2] - windows[-3], windows[-1] - windows[-2]
+    if abs(last) <= quiet:
+        return None
+    if before * last <= 0 or abs(last) >= abs(before):
+        raise BenchError(f"the held current still moves: its last window changes were {before * 1e9:.3f} "
+                         f"and {last * 1e9:.3f} nA")
+    return last / before
+
+
+def remaining_change(windows, quiet):
+    """Change of a settling mean still to come after its last window, the
+    last change going on as a geometric series."""
+    ratio = settling_ratio(windows, quiet)
+    if ratio is None:
+        return 0.0
+    return float((windows[-1] - windows[-2]) * ratio / (1 - ratio))
+
+
+def steady_ratio(windows):
+    """Ratio by which the last four window means settle, when one mode is
+    left: the two ratios of their three changes agree within STEADY."""
+    windows = np.asarray(windows, float)
+    if windows.ndim != 1 or len(windows) < 4 or not np.all(np.isfinite(windows)):
+        raise BenchError("a steady ratio needs at least four finite window means")
+    changes = np.diff(windows[-4:])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratios = changes[1:] / changes[:-1]
+    if not (np.all(np.isfinite(ratios)) and np.all((ratios > 0) & (ratios < 1))
+            and abs(ratios[1] - ratios[0]) <= STEADY):
+        raise BenchError("the held current does not settle by a steady ratio: its last window changes were "
+                         + ", ".join(f"{change * 1e9:.3f}" for change in changes) + " nA")
+    return float(ratios[1])
+
+
+def continued_state(states, ratio):
+    """Limit of the ladder taken at the last three window edges, when it
+    settles by ratio from edge to edge."""
+    states = np.asarray(states, float)
+    if states.ndim != 2 or len(states) != 3 or not np.all(np.isfinite(states)):
+        raise BenchError("the ladder states at the window edges are garbled")
+    if ratio is None:
+        return tuple(float(x) for x in states[-1])
+    return tuple(float(x) for x in states[-1] + (states[-1] - states[-2]) * ratio / (1 - ratio))
+
+
+def settled_state(states, windows, quiet):
+    """Limit of the ladder, settling by the same ratio as the window means.
+    One slow mode is left at the end of a leg, and every node and the current
+    fell by the same ratio there."""
+    return continued_state(states, settling_ratio(windows, quiet))
+
+
+def settles(windows, quiet, limit):
+    """Whether window means have settled to within limit."""
+    try:
+        return abs(remaining_change(windows, quiet)) <= limit
+    except BenchError:
+        return False
+
+
+def held_current(folder, name, header, netlist, peak, level, ladder_start, resistance):
+    """The core's current into the held level from the last window of its
+    last pass at the carrier, with the window means of every run.
+
+    The settle runs in chunks from ladder_start until its current moves by
+    less than QUIET, the leg starts from the settle's cycle means, and the
+    pass from the ladder extrapolated from the settled states of both. Where
+    the lower carriers are not quasi-static, as at fast_hot, whose well
+    leakage drains the ladder between their cycles, the pass has not settled
+    by its end. It then goes on for an extension, and the extension's
+    ladder, continued to its limit by the steady ratio of its last windows,
+    starts a check pass. resistance, near the core's output resistance,
+    turns QUIET and DRIFT_LIMIT into current."""
+    quiet, limit = QUIET / resistance, DRIFT_LIMIT / resistance
+    runs = {}
+
+    def run(part, start, carrier, points, cycles, window):
+        runs[part] = held_run(folder, name if part == "pass" else f"{name}_{part}", header, netlist, peak, level,
+                              start, carrier=carrier, points=points, cycles=cycles, window=window)
+        return runs[part]
+
+    # settle in chunks, each from the last one's end
+    start = ladder_start
+    for chunk in range(1, SETTLE_CHUNKS + 1):
+        settle = run(f"settle{chunk}", start, SETTLE_CARRIER, SETTLE_POINTS, SETTLE_CYCLES, SETTLE_WINDOW)
+        if settles(settle["windows"], quiet, quiet):
+            break
+        start = settle["states"][-1]
+    runs["settle"] = runs.pop(f"settle{chunk}")
+
+    # leg and pass
+    leg = run("leg", settle["mean"], LEG_CARRIER, LEG_POINTS, LEG_CYCLES, LEG_WINDOW)
+    start = extrapolated_ladder(settled_state(settle["states"], settle["windows"], quiet),
+                                settled_state(leg["states"], leg["windows"], quiet), SETTLE_CARRIER, LEG_CARRIER)
+    final = run("pass", start, CARRIER, PASS_POINTS, PASS_CYCLES, PASS_WINDOW)
+
+    # extension and check pass
+    if not settles(final["windows"], quiet, limit):
+        extension = run("extension", final["states"][-1], CARRIER, PASS_POINTS, EXTENSION_CYCLES, PASS_WINDOW)
+        start = continued_state(extension["states"], steady_ratio(extension["windows"]))
+        final = run("check", start, CARRIER, PASS_POINTS, PASS_CYCLES, PASS_WINDOW)
+
+    windows = {part: entry["windows"] for part, entry in runs.items()}
+    print(f"{name}: " + "; ".join(f"{part} " + " ".join(f"{value * 1e9:.2f}" for value in windows[part][-3:])
+                                  for part in windows)
+          + f" nA in its last windows; the settle took {chunk} of {SETTLE_CHUNKS} chunks", flush=True)
+    return {"current": float(final["windows"][-1]), "windows": windows,
+            "final": "check" if "check" in runs else "pass"}
 
 
 SHUNT_LEVEL = 1.4
@@ -331,12 +527,30 @@ def agreement(folder, env, parameters):
         lower = model_points(folder, parameters, (peak,), temp, held=level - STEP_DOWN,
                              name=f"model_lower_{peak}")[peak]
         tag = f"{1000 * peak:.0f}"
-        current, drift = held_current(folder, f"core_{tag}", env["HEADER"], env["NETLIST"], peak, level, start)
-        current_lower, drift_lower = held_current(folder, f"core_{tag}_lower", env["HEADER"], env["NETLIST"],
-                                                  peak, level - STEP_DOWN, lower[1])
+        if lower[2] <= current_model:
+            raise BenchError(f"at {tag} mV the model's current did not rise when held 30 mV lower")
+        resistance_model = STEP_DOWN / (lower[2] - current_model)
+        upper = held_current(folder, f"core_{tag}", env["HEADER"], env["NETLIST"], peak, level, start,
+                             resistance_model)
+        below = held_current(folder, f"core_{tag}_lower", env["HEADER"], env["NETLIST"], peak,
+                             level - STEP_DOWN, lower[1], resistance_model)
+        current, current_lower = upper["current"], below["current"]
         if current_lower <= current:
             raise BenchError(f"at {tag} mV the core's current did not rise when held 30 mV lower")
         resistance = STEP_DOWN / (current_lower - current)
+
+        # fail on a settle or a last pass whose current still moves by more
+        # than the limit's worth of output; the leg's change is extrapolated away
+        for run, which in ((upper, "held"), (below, "held 30 mV lower")):
+            run["tails"] = {}
+            for part in ("settle", run["final"]):
+                tail = remaining_change(run["windows"][part], QUIET / resistance)
+                if abs(tail) * resistance > DRIFT_LIMIT:
+                    raise BenchError(f"at {tag} mV, {which}, the core's current after its {part} would still "
+                                     f"move by {tail * 1e9:.2f} nA, {abs(tail) * resistance * 1e3:.2f} mV at "
+                                     f"the output against {DRIFT_LIMIT * 1e3:.1f} mV")
+                run["tails"][part] = tail
+
         error_v = (current - current_model) * resistance
         clamp = vout_model >= SHUNT_LEVEL or current >= LOAD
         vout_core = SHUNT_LEVEL if clamp and level == SHUNT_LEVEL else level + (current - LOAD) * resistance
@@ -344,9 +558,27 @@ def agreement(folder, env, parameters):
         # 1 uA even into 0 V) against 1 mV, so that the figure stays finite
         error_pct = 100 * abs(error_v) / max(abs(vout_core), 1e-3)
         worst = max(worst, error_pct)
-        rows.append((peak, vout_model, level, current, current_model, drift, drift_lower, resistance, vout_core,
-                     error_pct))
+        rows.append({"peak": peak, "vout_model": vout_model, "level": level, "current_model": current_model,
+                     "upper": upper, "lower": below, "resistance": resistance, "vout_core": vout_core,
+                     "error_pct": error_pct})
+        print(describe(rows[-1]), flush=True)
     return rows, worst
+
+
+def describe(row):
+    """One line of the bench's log for one peak."""
+    upper, lower = row["upper"], row["lower"]
+    resistance = row["resistance"]
+
+    def moving(run):
+        return ", ".join(f"{part} {run['tails'][part] * resistance * 1e3:.3f}" for part in run["tails"])
+
+    return (f"{1000 * row['peak']:.0f} mV: model {row['vout_model']:.4f} V; held at {row['level']:.4f} V the core "
+            f"delivers {upper['current'] * 1e6:.4f} uA ({upper['windows']['settle'][-1] * 1e6:.4f} uA at the "
+            f"settle's carrier), {lower['current'] * 1e6:.4f} uA 30 mV lower, the model "
+            f"{row['current_model'] * 1e6:.4f} uA; core {resistance / 1e3:.1f} kOhm, {row['vout_core']:.4f} V; "
+            f"error {row['error_pct']:.2f} %; still to come in mV at the output: {moving(upper)}; "
+            f"30 mV lower: {moving(lower)}")
 
 
 def cold_deck(parameters, peak, wake_line, temp, stop_us=3000):
@@ -441,21 +673,16 @@ def main():
     (folder / "parameters.txt").write_text(model_card(parameters) + "\n")
 
     rows, worst = agreement(folder, env, parameters)
-    for peak, vout_model, level, current, current_model, drift, drift_lower, resistance, vout_core, error in rows:
-        print(f"{1000 * peak:.0f} mV: model {vout_model:.4f} V; held at {level:.4f} V the core delivers "
-              f"{current * 1e6:.4f} uA (moved {drift * 1e9:.1f} nA, {drift_lower * 1e9:.1f} nA 30 mV lower), "
-              f"the model {current_model * 1e6:.4f} uA; core {resistance / 1e3:.1f} kOhm, "
-              f"{vout_core:.4f} V; error {error:.2f} %")
     curve = model_points(folder, parameters, CURVE, temp, name="model_curve")
-    core = {row[0]: row[8] for row in rows}
+    core = {row["peak"]: row["vout_core"] for row in rows}
     with open(folder / "curve.csv", "w") as stream:
         stream.write("peak_mv,vout_model_v,vout_core_v\n")
         for peak in CURVE:
             core_text = f"{core[peak]:.5f}" if peak in core else ""
             stream.write(f"{1000 * peak:.0f},{curve[peak][0]:.5f},{core_text}\n")
 
-    for peak, *_rest in rows:
-        print(f"vout_model_{1000 * peak:.0f} = {_rest[0]:.5f}")
+    for row in rows:
+        print(f"vout_model_{1000 * row['peak']:.0f} = {row['vout_model']:.5f}")
     # wake path: its sweep in a folder of its own, then the cold start
     wake = detector_fit.measure(folder / "wake", env["HEADER"], env["NETLIST"])
     wake_line = f".model detector_fit detector {detector_fit.instance_line(detector_fit.fit(wake))}\n" \
