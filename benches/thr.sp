@@ -15,7 +15,8 @@
 * 70 C and the widest hysteresis of the specification. A forced code, whose level
 * the search does not measure, takes the whole 0.6 to 1.3 V range. OUT and HYSTB
 * both start at 0 V, so the crossings are taken from 18 us, where STORE has passed
-* 0.5 V, and the fall from the top of the ramp.
+* 0.5 V, and the fall from the top of the ramp. The run ends once OUT has
+* fallen on the way down.
 setplot const
 let trial = code_trim
 .include ctl/setcode.ctl
@@ -43,7 +44,9 @@ alterparam rsrc = 1k
 alterparam ic_store = 0
 alterparam iload = 1u
 reset
+stop when time > $&ramp_top when v(xdut.out) < 0.2
 tran 0.2u $&ramp_stop 0 0.2u
+delete all
 meas tran v_rise find v(store) when v(xdut.out)=v(xdut.hystb) rise=1 td=18u
 meas tran v_fall find v(store) when v(xdut.out)=v(xdut.hystb) fall=1 td=$&ramp_top
 let v_hyst = v_rise - v_fall
