@@ -161,12 +161,13 @@ def peak_excursions(time, signal):
     return time[inner], np.maximum(crest, size[inner])
 
 
-def window_peaks(time, signal, start, width):
-    """Largest refined excursion of each whole window of the run from start on."""
+def window_peaks(time, signal, start, width, end=None):
+    """Largest refined excursion of each whole window from start to end, or to the end of the run."""
     crest_time, crest = peak_excursions(time, signal)
+    end = time[-1] if end is None else end
     peaks = []
     begin = start
-    while begin + width <= time[-1] + 1e-12:
+    while begin + width <= end + 1e-12:
         chosen = crest[(crest_time >= begin) & (crest_time < begin + width)]
         if not len(chosen):
             raise MeasureError(f"no RF crest between {begin * 1e6:.3f} and {(begin + width) * 1e6:.3f} us")
@@ -205,18 +206,38 @@ def on(table):
 
 RF_WINDOW_MV = (346.5, 350.0)
 RF_FROM = 1e-6
+RF_WIDTH = 1e-6
+
+
+def carrier_start(time, level):
+    """When the run at the carrier takes over from the approach: its source's amplitude is zero before and set after."""
+    on = np.asarray(level) > 0
+    if not np.any(on):
+        raise InvalidRun("the source at the carrier is never on")
+    first = int(np.argmax(on))
+    if not np.all(on[first:]):
+        raise InvalidRun(f"the source at the carrier is off again after {time[first] * 1e6:.3f} us")
+    return float(time[first])
 
 
 def top(table):
     low_at_start(table, ["v(xdut.out)", "v(vload)"])
     time, store, vload = column(table, "time"), column(table, "v(store)"), column(table, "v(vload)")
 
-    # Hold the pump input's peak in its window in every microsecond once the
-    # match has rung up and the source's loop has taken hold
-    peaks = window_peaks(time, column(table, "v(rf)"), RF_FROM, 1e-6)
+    # Hold the pump input's peak in its window in every microsecond of the
+    # approach and of the run at the carrier, each once its source has rung
+    # up the match and taken hold
+    carrier = carrier_start(time, column(table, "v(rf_level)"))
+    rf = column(table, "v(rf)")
+    peaks = []
+    if carrier - RF_FROM >= RF_WIDTH:
+        peaks += window_peaks(time, rf, RF_FROM, RF_WIDTH, end=carrier)
+    peaks += window_peaks(time, rf, carrier + RF_FROM, RF_WIDTH)
     low, high = 1e3 * min(peaks), 1e3 * max(peaks)
+    yield "t_carrier_us", carrier * 1e6
     yield "rf_peak_min_mv", low
     yield "rf_peak_max_mv", high
+    yield "rf_peak_end_mv", 1e3 * peaks[-1]
     if low < RF_WINDOW_MV[0] or high > RF_WINDOW_MV[1]:
         raise InvalidRun(f"the RF peak at the pump input ran from {low:.2f} to {high:.2f} mV, "
                          f"outside {RF_WINDOW_MV[0]} to {RF_WINDOW_MV[1]} mV")
@@ -224,6 +245,9 @@ def top(table):
     yield "releases", switch_on_events(time, vload, store)
     released = first_release(time, column(table, "v(xdut.out)"), column(table, "v(xdut.hystb)"))
     yield "t_release_us", released * 1e6
+    if released < carrier + RF_FROM:
+        raise InvalidRun(f"the comparator released at {released * 1e6:.3f} us, before the peak of the run at the "
+                         f"carrier was held, from {(carrier + RF_FROM) * 1e6:.3f} us")
     yield "v_gap", gap_after(time, store, vload, released)
 
     # Take STORE's slope only while the core is on, since an idle core costs the pump nothing.

@@ -155,13 +155,13 @@ def rf_wave(time, peak=0.348, period=0.2e-6, phase=0.4):
     return peak * np.sin(2 * np.pi * time / period + phase)
 
 
-def top_signals(out_start=0.0):
+def top_signals(out_start=0.0, release=2e-6, carrier=0.0):
     time = np.linspace(0, 20e-6, 2001)
-    store = 0.995 + np.minimum(time, 2e-6) * 2.5e3 - np.where(time > 2e-6, 0.09, 0.0)
-    out = np.where(time > 2e-6, store, out_start)
-    vload = np.where(time > 2e-6, store - 0.03 * np.minimum((time - 2e-6) / 1e-6, 1.0), 0.0)
+    store = 0.995 + np.minimum(time, release) * 2.5e3 - np.where(time > release, 0.09, 0.0)
+    out = np.where(time > release, store, out_start)
+    vload = np.where(time > release, store - 0.03 * np.minimum((time - release) / 1e-6, 1.0), 0.0)
     return {"time": time, "v(store)": store, "v(xdut.out)": out, "v(xdut.hystb)": store - out, "v(vload)": vload,
-            "v(rf)": rf_wave(time)}
+            "v(rf)": rf_wave(time), "v(rf_level)": np.where(time >= carrier, 0.254, 0.0)}
 
 
 def test_top_figures(tmp_path):
@@ -209,6 +209,7 @@ def slope_signals(slope_mv_per_us, core_off_at=None):
     signals["v(xdut.hystb)"] = store - signals["v(xdut.out)"]
     signals["v(vload)"] = np.where(time > 2e-6, store - 0.001, 0.0)
     signals["v(rf)"] = rf_wave(time)
+    signals["v(rf_level)"] = np.full_like(time, 0.254)
     if core_off_at is not None:
         signals["v(vload)"] = np.where(time > core_off_at, 0.0, signals["v(vload)"])
     return signals
@@ -306,6 +307,71 @@ def test_top_fails_when_the_peak_leaves_its_window(tmp_path, peak):
     assert done.returncode == 1
     assert "outside 346.5 to 350.0 mV" in done.stderr
     assert "releases" not in done.stdout
+
+
+# Approach at a lower carrier, then the run at the carrier
+
+def test_top_reads_the_carrier_run_from_its_source(tmp_path):
+    done = run_script("top", write_table(tmp_path / "top.dat", top_signals(release=9e-6, carrier=7.3e-6)).parent)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["t_carrier_us"]) == pytest.approx(7.3, abs=0.011)
+    assert float(figures["t_release_us"]) == pytest.approx(9.0, abs=0.02)
+    assert float(figures["v_gap"]) == pytest.approx(0.03, abs=1e-4)
+
+
+def test_top_skips_the_first_microsecond_of_each_drive(tmp_path):
+    signals = top_signals(release=9e-6, carrier=7.3e-6)
+    time = signals["time"]
+    ringing = (time < 0.9e-6) | ((time > 7.3e-6) & (time < 8.2e-6))
+    signals["v(rf)"] = np.where(ringing, rf_wave(time, 0.39), signals["v(rf)"])
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["rf_peak_max_mv"]) == pytest.approx(348.0, abs=0.1)
+
+
+@pytest.mark.parametrize("start, end", [(5.1e-6, 5.6e-6), (8.4e-6, 8.9e-6)])
+def test_top_holds_the_peak_in_the_approach_and_at_the_carrier(tmp_path, start, end):
+    signals = top_signals(release=9e-6, carrier=7.3e-6)
+    time = signals["time"]
+    signals["v(rf)"] = np.where((time > start) & (time < end), rf_wave(time, 0.352), signals["v(rf)"])
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 1
+    assert "outside 346.5 to 350.0 mV" in done.stderr
+
+
+def test_top_fails_when_the_release_comes_before_the_carrier_peak_is_held(tmp_path):
+    done = run_script("top", write_table(tmp_path / "top.dat", top_signals(release=7.9e-6, carrier=7.3e-6)).parent)
+    assert done.returncode == 1
+    assert "before the peak of the run at the carrier was held" in done.stderr
+    assert "v_gap" not in done.stdout
+
+
+@pytest.mark.parametrize("levels, message", [
+    (lambda time: np.zeros_like(time), "never on"),
+    (lambda time: np.where((time > 7.3e-6) & (time < 15e-6), 0.254, 0.0), "off again after 7.3"),
+])
+def test_top_fails_without_a_steady_carrier_source(tmp_path, levels, message):
+    signals = top_signals(release=9e-6, carrier=7.3e-6)
+    signals["v(rf_level)"] = levels(signals["time"])
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 1
+    assert message in done.stderr
+
+
+def test_top_without_the_carrier_source_fails(tmp_path):
+    signals = top_signals()
+    del signals["v(rf_level)"]
+    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
+    assert done.returncode == 1
+    assert "no vector v(rf_level)" in done.stderr
+
+
+def test_window_peaks_stop_at_the_given_end():
+    time = np.arange(0, 4e-6, 1 / 915e6 / 20)
+    wave = np.where(time < 2.5e-6, 0.348, 0.2) * np.sin(2 * np.pi * 915e6 * time)
+    assert measure.window_peaks(time, wave, 0.5e-6, 1e-6, end=2.5e-6) == pytest.approx([0.348, 0.348], rel=2e-4)
 
 
 def test_top_without_rf_fails(tmp_path):
