@@ -17,12 +17,14 @@
 .save v(xdut.xrect.p3) v(xdut.xrect.n3) v(xdut.xrect.p4) v(xdut.xrect.n4) v(xdut.xrect.p5)
 
 * Bench source on the pump input for the approach at a lower carrier. At
-* 9.15 MHz the match does not resonate, so this source sets the peak at the
-* pump input itself, and the match hangs on it as a load. The pump follows its
-* cycle-averaged diode laws there: held at 1.0 V from 250 mV peak at typ, the
-* extracted core gave 228 nA at 9.15 MHz and 223 nA at 915 MHz from the same
-* ladder (doc/design_notes.rst).
-.param low_amp=0 low_r=1e12 low_freq=9.15e6
+* 91.5 MHz the match is far from resonance, so this source sets the peak at
+* the pump input itself, and the match hangs on it as a load. The pump follows
+* its cycle-averaged diode laws there as long as its coupling capacitors droop
+* little in a cycle. At 9.15 MHz they drooped a hundred times more than at the
+* carrier, and at slow_cold the approach released 4.6 us late and STORE's
+* final slope read -0.31 against -0.12 mV/us from a whole run at 915 MHz
+* (doc/runs.rst).
+.param low_amp=0 low_r=1e12 low_freq=91.5e6
 .csparam low_freq = {low_freq}
 Vlow_level low_level 0 dc {low_amp}
 Blow low_open 0 V = V(low_level) * sin(2 * pi * {low_freq} * time)
@@ -74,13 +76,13 @@ let start_level = static_level - 0.005
 * Approach at a lower carrier. Each step of the whole macro costs the same
 * at any carrier, nearly all of it in the wake path's transistors and
 * resistors, and the whole run at 915 MHz took 793 to 2037 s. The approach
-* from the start therefore runs at 9.15 MHz from the bench source on the pump
-* input, and the run at 915 MHz through the match takes over hand_lead before
-* the release that the approach found, from its state there: every wake-path
-* node and STORE at their levels and the ladder at its cycle-averaged levels.
-* The release, the charge sharing and the 10.2 us after them run at the
-* carrier through the match at the checked step, and the first microsecond of
-* that run sets its source.
+* from the start therefore runs at a tenth of the carrier from the bench
+* source on the pump input, and the run at 915 MHz through the match takes
+* over hand_lead before the release that the approach found, from its state
+* there: every wake-path node and STORE at their levels and the ladder at its
+* cycle-averaged levels. The release, the charge sharing and the 10.2 us after
+* them run at the carrier through the match at the checked step, and the
+* first microsecond of that run sets its source.
 setplot const
 let rf_low = 0.3465
 let rf_high = 0.35
@@ -252,7 +254,7 @@ option trtol=$&rf_trtol
 * on a falling slope read as a crest, and its parabola put it 9 % high. The
 * crest follows the source on a log-log line whose slope fell to 0.4
 * at fast_hot, so the slope is learnt from the stops (0.5 to 1), and the ladder
-* taken from the lower carrier moved the pump's input for about 3 us there. A
+* taken from a lower carrier moved the pump's input for about 3 us there. A
 * stop when OUT rises sets the end. A stop time passes through six digits,
 * and a stop already passed halted the run again at once with ever shorter
 * steps until ngspice gave up, so the run ends within 10 ns of its end, and a
