@@ -31,7 +31,6 @@ Blow low_open 0 V = V(low_level) * sin(2 * pi * {low_freq} * time)
 Rlow low_open rf {low_r}
 
 .control
-set narrow_trim
 .include ctl/trim.ctl
 
 * release level at the corner temperature on the 1 mV/us ramp
@@ -42,27 +41,29 @@ let trial = code_trim
 .include ctl/setcode.ctl
 .include ctl/trial.ctl
 reset
-tran 0.2u 325u 0 0.2u
-meas tran v_rise find v(store) when v(xdut.out)=v(xdut.hystb) rise=1
+tran 0.2u 330u 0 0.2u
+meas tran v_rise find v(store) when v(xdut.out)=v(xdut.hystb) rise=1 td=18u
 let const.start_level = v_rise
 destroy $curplot
 
 * Find the static release level on a ramp of 0.1 mV/us, where the divider's
 * lag of about 3 us leaves under 0.5 mV. It starts 12 mV below the fast
-* ramp's level, which is below the static one by more than that lag.
+* ramp's level, which is below the static one by more than that lag, and is
+* reached from STORE = 0 in 30 us, so that the operating point is found
+* directly.
 setplot const
 let ramp_low = start_level - 0.012
 let ramp_high = start_level + 0.003
-alterparam s0 = $&ramp_low
-alterparam t1 = 150u
-alterparam s1 = $&ramp_high
-alterparam t2 = 151u
+alterparam s0 = 0
+alterparam t1 = 30u
+alterparam s1 = $&ramp_low
+alterparam t2 = 180u
 alterparam s2 = $&ramp_high
-alterparam ic_store = $&ramp_low
+alterparam ic_store = 0
 reset
-tran 0.2u 150u 0 0.2u
+tran 0.2u 180u 0 0.2u
 let v_static = 0
-meas tran v_static find v(store) when v(xdut.out)=v(xdut.hystb) rise=1
+meas tran v_static find v(store) when v(xdut.out)=v(xdut.hystb) rise=1 td=18u
 let const.static_level = v_static
 destroy $curplot
 setplot const
@@ -92,20 +93,20 @@ let rf_step = 1 / 915e6 / rf_points
 let low_step = 1 / low_freq / rf_points
 let hand_lead = 1.5e-6
 
-* Start state: STORE from 0.6 V to the start level and held there, RF off,
+* Start state: STORE from 0 V to the start level and held there, RF off,
 * and every wake-path node taken at the end, where the wake path has settled.
 * The runs from the start level begin from it. Their own operating point with
 * the comparator's outputs set low failed gmin stepping at slow_cold, and
 * after the source stepping that followed ngspice kept the gmin option's
 * 10 pS from every node to ground for the whole run (doc/design_notes.rst),
 * which moved the nanoamp wake path by millivolts.
-alterparam s0 = 0.6
+alterparam s0 = 0
 alterparam t1 = 40u
 alterparam s1 = $&start_level
 alterparam t2 = 41u
 alterparam s2 = $&start_level
 alterparam rsrc = 1k
-alterparam ic_store = 0.6
+alterparam ic_store = 0
 alterparam iload = 1u
 alterparam rf_amp = 0
 reset
