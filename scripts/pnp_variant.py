@@ -55,7 +55,7 @@ def sense_bench(rect_inc):
     text = rect_inc.replace(anchor, anchor + probes)
     saved = " ".join(f"i(v.xdut.xs{k}.vsub)" for k in range(1, 6))
     text = text.replace("save v(rf_open)", f"save {saved} v(rf_open)")
-    for name in ("board.inc", "match.inc", "rfsource.inc", "ctl/rfcal.ctl", "ctl/rfscale.ctl"):
+    for name in ("board.inc", "match.inc", "wells.inc", "rfsource.inc", "ctl/rect_settle.ctl", "ctl/rect_cal.ctl"):
         text = text.replace(f".include {name}", f".include ../../benches/{name}")
     return text
 

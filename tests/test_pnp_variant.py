@@ -37,6 +37,7 @@ def test_the_bench_gets_five_substrate_probes_and_fails_without_its_anchor():
     bench = (Path(__file__).resolve().parents[1] / "benches" / "rect.inc").read_text()
     text = pnp_variant.sense_bench(bench)
     assert all(f"i(v.xdut.xs{k}.vsub)" in text for k in range(1, 6))
-    assert ".include ../../benches/ctl/rfcal.ctl" in text
+    assert ".include ../../benches/ctl/rect_cal.ctl" in text
+    assert ".include ../../benches/wells.inc" in text
     with pytest.raises(pnp_variant.VariantError):
         pnp_variant.sense_bench(bench.replace("meas tran current_now", "meas tran current"))
