@@ -39,9 +39,10 @@
 .param ic0=0 ic1=0 ic2=0 ic3=0 ic4=0 ic5=0 ic6=0 ic7=0 ic8=0 ic9=0
 .param rf_amp=0
 * The corner's vdd is the STORE level at which the other benches hold STORE,
-* so at 350 mV peak (check_vdd=1) the pump must reach it at that corner,
-* within the 10 mV of the bench shunt's knee where vdd is the shunt's 1.4 V.
-* At 250 mV peak the specification asks for 1.2 V only (check_vdd=0).
+* so at 350 mV peak (check_vdd=1) the bench prints how far the output lies
+* above it, which the row rect_vdd holds within the 10 mV of the bench
+* shunt's knee where vdd is the shunt's 1.4 V. At 250 mV peak the
+* specification asks for 1.2 V only (check_vdd=0).
 .csparam corner_vdd={vdd}
 .csparam check_vdd={check_vdd}
 .csparam amp_start={match_source_peak * peak_target / 0.35}
@@ -281,9 +282,9 @@ while (pass lt max_passes) and (settled gt 0)
     echo rf_peak_mv = $&rf_peak_mv
     echo drift_mv_us = $&drift
     echo passes = $&pass
-    let short_of_vdd = corner_vdd - vout
-    if (check_vdd gt 0) and (short_of_vdd gt 0.01)
-      echo Error: the pump settles at $&vout V, below the corner's STORE level of $&corner_vdd V
+    if check_vdd gt 0
+      let vdd_margin_mv = 1e3 * (vout - corner_vdd)
+      echo vdd_margin_mv = $&vdd_margin_mv
     end
     let accepted = 1
     break

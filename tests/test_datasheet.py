@@ -468,6 +468,7 @@ def test_a_row_left_unmeasured_is_not_measured_in_the_figures_too(run_copy):
     print("rect without a figure at slow_cold")
     values = run_copy / SPEC / "values.csv"
     replace_line(values, "rect_out,slow_cold,1.31,V,configured\n", "")
+    replace_line(values, "rect_vdd,slow_cold,510.0,mV,configured\n", "")
     (run_copy / SPEC / "rect" / "slow_cold" / "run.log").unlink()
     text = datasheet.render(collect(run_copy), "run")
     assert "| -8.10 dBm at 347.5 mV peak | not measured | -5.60 dBm at 347.6 mV peak |" in text
@@ -475,22 +476,26 @@ def test_a_row_left_unmeasured_is_not_measured_in_the_figures_too(run_copy):
 
 
 def drop_rect_out(run):
-    """Take every rect_out figure out of the run's values, as signoff does when one run printed none."""
+    """Take every figure of the rect bench's rows out of the run's values, as signoff does when one run
+    printed none."""
     values = run / SPEC / "values.csv"
     for corner, value in (("typ", "1.39"), ("slow_cold", "1.31"), ("fast_hot", "1.40")):
         replace_line(values, f"rect_out,{corner},{value},V,configured\n", "")
+    for corner, value in (("typ", "190.0"), ("slow_cold", "510.0"), ("fast_hot", "0.0")):
+        replace_line(values, f"rect_vdd,{corner},{value},mV,configured\n", "")
 
 
 def test_a_row_that_signoff_dropped_is_read_from_the_logs(run_copy):
     print("rect printed no vout at slow_cold, so signoff kept no rect_out figure at all")
     drop_rect_out(run_copy)
     replace_line(run_copy / SPEC / "rect" / "slow_cold" / "run.log", "vout = 1.31\n", "")
+    replace_line(run_copy / SPEC / "rect" / "slow_cold" / "run.log", "vdd_margin_mv = 510.0\n", "")
     run = collect(run_copy)
-    assert run.filled == ["rect_out"]
+    assert run.filled == ["rect_out", "rect_vdd"]
     assert run.values["rect_out"] == [("typ", 1.39, "configured"), ("fast_hot", 1.4, "configured")]
     text = datasheet.render(run, "run")
     assert "| rect_out | at least 1.2 | V | extracted | 1.39 | not measured | 1.4 | no figure at slow_cold |" in text
-    assert "the figures of rect_out are taken from the bench's log" in text
+    assert "the figures of rect_out and rect_vdd are taken from the bench's log" in text
     assert "| -8.10 dBm at 347.5 mV peak | not measured | -5.60 dBm at 347.6 mV peak |" in text
 
 

@@ -1,7 +1,7 @@
 * set the 915 MHz source for the target peak and resolve the pump input
 * Short runs from the present start state, at the bench's RF step (rf_step)
-* and truncation tolerance (rf_trtol), rescale rf_amp until the peak lies in
-* the window, as ctl/rfcal.ctl does. The run that ends the search also gives
+* and truncation tolerance (rf_trtol), rescale rf_amp by the log-log slope
+* (rfscale.ctl) until the peak lies in the window. The run that ends the search also gives
 * the pump input's fundamental (rf_fund) and its second and third harmonics
 * over its last 200 cycles: wave_amp holds the three amplitudes, and
 * wave_phase the three phases in degrees against a fundamental that starts
