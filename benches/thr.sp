@@ -6,6 +6,12 @@
 * figure by more than 0.1 mV.
 .option gmin=1e-11
 
+* Mismatch sample 5 at slow_cold still stopped on 'timestep too small' at its
+* release edge, 110 us into the ramp, with the fixture's truncation tolerance of 1.
+* Half of it lets the sample through and moves samples 4 and 5 by less than
+* 1 uV, where a 0.5 us step instead would have moved them by 0.15 mV.
+.option trtol=0.5
+
 .control
 .include ctl/trim.ctl
 
