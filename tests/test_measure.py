@@ -360,26 +360,19 @@ def test_top_fails_without_a_steady_carrier_source(tmp_path, levels, message):
     assert message in done.stderr
 
 
-def test_top_without_the_carrier_source_fails(tmp_path):
-    signals = top_signals()
-    del signals["v(rf_level)"]
-    done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
-    assert done.returncode == 1
-    assert "no vector v(rf_level)" in done.stderr
-
-
 def test_window_peaks_stop_at_the_given_end():
     time = np.arange(0, 4e-6, 1 / 915e6 / 20)
     wave = np.where(time < 2.5e-6, 0.348, 0.2) * np.sin(2 * np.pi * 915e6 * time)
     assert measure.window_peaks(time, wave, 0.5e-6, 1e-6, end=2.5e-6) == pytest.approx([0.348, 0.348], rel=2e-4)
 
 
-def test_top_without_rf_fails(tmp_path):
+@pytest.mark.parametrize("vector", ["v(rf)", "v(rf_level)"])
+def test_top_without_an_rf_vector_fails(tmp_path, vector):
     signals = top_signals()
-    del signals["v(rf)"]
+    del signals[vector]
     done = run_script("top", write_table(tmp_path / "top.dat", signals).parent)
     assert done.returncode == 1
-    assert "no vector v(rf)" in done.stderr
+    assert f"no vector {vector}" in done.stderr
 
 
 # broken input must fail
