@@ -49,8 +49,14 @@ Extracted core too slow to simulate
 Well junctions missing from the extraction
    Magic's IHP extraction holds no n-well to substrate capacitance, so about
    144 fF of well junction on each well node (the kit's ddnwpsub diode for the
-   drawn 1552 um2 well) is not simulated on the extracted core. It stays
-   listed in ``signoff/pending``.
+   drawn 1552 um2 well) was not simulated on the extracted core. The rect
+   benches now add the kit's junction on each of the seven wells that sit on
+   a ladder node (``benches/wells.inc``, 1551.75 um2 and 157.68 um each); the
+   wells of stage 1 and of stage 2's second diode sit on VSS. The L-match was
+   fitted without them: with them the rect bench's source needs -6.64 dBm of
+   available power for the 350 mV peak at typ, against -8.10 dBm before, and
+   the match has not been fitted again. The other benches of the macro still
+   run the core without them.
 
 Well on the cathode too weak at typ
    With every well on its cathode the typ output reached only 1.03 V. The
@@ -417,3 +423,81 @@ Datasheet on its first whole run
    one of whose runs printed none, so rect_out read "not measured" at every
    corner; the datasheet now takes the rect benches' rows from each corner's
    log and says so. The test run's files follow signoff's wording now.
+
+Operating point of a mismatch sample left to ngspice's fallback
+   In the CI run of 2026-12-25, thr's slow_cold sample 3 found the operating
+   points of two trim trials only through ngspice's transient fallback after
+   gmin and source stepping failed. The trials started at STORE = 0.6 V with
+   the comparator and the ladder set by ``.ic`` and the reference's nodes
+   free, and at 0.6 V the beta multiplier has both its zero-current and its
+   running state. Rerun, the fallback's end state held VREF at 0.535 V
+   instead of the running 0.467 V and the start-up stack's nodes at -0.08 V,
+   which no DC solution has. Every trim trial, thr's ramp, on's ramp and
+   top's release-level runs now start from STORE = 0, where every node of the
+   macro is at 0 V and the operating point is found directly, and reach their
+   ramps through a lead-in of 30 us. No log of 51 runs at typ or 51 at
+   slow_cold (2026-12-26) mentions gmin or source stepping since, and no
+   figure moved by more than 0.2 mV.
+
+Release edge of a mismatch sample at slow_cold
+   With the new start, mismatch sample 5 at slow_cold stopped on 'timestep
+   too small' at STORE on its release edge, 110 us into thr's ramp, in the CI
+   run of commit d1746d4, so release_mismatch had no value. A maximum step
+   of 0.1 us instead of 0.2 us let it through, and so did a truncation
+   tolerance of 0.5 instead of the fixture's 1; the step moved samples 4 and
+   5 by up to 0.15 mV at 0.5 us, the tolerance by less than 1 uV. thr now
+   runs at a tolerance of 0.5, and all 50 samples at slow_cold and at typ
+   run through.
+
+Persistence check moved by a bench parameter
+   With the VREF check at 99 us instead of 199 us, iq stopped on it: VREF
+   moved by 3.2 uV, because the hold-up run had left feed_stop at 100 us, so
+   that the second check still had the feed on. iq now takes the feed off
+   before the check, which then runs as the first did.
+
+Header sweep stopped at typ
+   The header sweep's first run at typ (2026-12-25, 21:50) stopped on
+   'timestep too small' at STORE, 46 us into a run at 35 C; its 10 and 20 uA
+   probe then stepped in 0.1 us. With edges of 1 us the sweep ran through at
+   every corner. The cause was not isolated further.
+
+A check that voided the slow_cold figure
+   The rect bench printed an Error when the pump did not reach the corner's
+   STORE level, and signoff then kept no figure of the run, so rect_out at
+   slow_cold read "not measured" although the bench had settled at 0.627 V.
+   The bench now prints the margin as the figure vdd_margin_mv, which the
+   project's row rect_vdd holds, and rect_out keeps its figure.
+
+Well junctions that stopped the simulator
+   The kit's ddnwpsub card on the pump wells stopped the rect bench on
+   'timestep too small' whenever a well node swung below the substrate:
+   ngspice-45 evaluates a sidewall depletion charge wrongly beyond fc * php
+   of forward bias (0.26 V here). ``benches/wells.inc`` writes the sidewall
+   and corner charges as area junctions with the same values, grading and
+   potential, and keeps the kit's currents.
+
+Means read by meas avg under the carrier
+   The model bench's held references first took their means with ``meas
+   avg`` over windows of whole cycles. Under the carrier's displacement
+   current that read 840 nA over windows of 25 cycles and 993 nA over 100
+   cycles where the trapezoid integral of the written waveform gave 1040 nA,
+   one typ run at 250 mV. The held runs now integrate the written current
+   themselves, and the 12.9 % of the earlier bench at slow_cold was neither
+   settled nor an upper bound.
+
+Source stepping left shunts for the whole run
+   Where ngspice found a top run's operating point only by source stepping,
+   the 10 pS node shunts of that search stayed in the circuit for the whole
+   transient: the reference alone read 0.70747 V after source stepping
+   against 0.71149 V found directly, and a scratch deck with gshunt = 1e-11
+   reproduced 0.70747 V. The earlier top run at slow_cold released 33.4 us
+   into the run for that reason; from a clean operating point it released at
+   13.46 us. top's runs now start from STORE = 0.
+
+Approach to release at 9.15 MHz
+   A top bench that approached release at 9.15 MHz released 18.1 us into the
+   run at slow_cold, against 13.0 us at 91.5 MHz and 13.5 us at 915 MHz
+   throughout, so the pump at 9.15 MHz does not stand for the pump at
+   915 MHz there. The bench approaches at 91.5 MHz and
+   hands over to 915 MHz 1.5 us before release.
+

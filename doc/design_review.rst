@@ -4,8 +4,9 @@ Design review
 The architecture plan was read before design work, and concrete cases were
 worked through it without simulation. A second reading of the
 plan and the specification added the cases R2-1 and R2-2. The first cut was
-then read as a design review (findings FC1 to FC12), and the revised plan once
-more (PR1 to PR6); both tables follow the first. Each finding below
+then read as a design review (findings FC1 to FC12), the revised plan once
+more (PR1 to PR6), and the landed design once more (RV1 to RV7); those
+tables follow the first. Each finding below
 names the case that fails, how serious it is, what the design does about it,
 and the test or run that checks it. Where that test is not built yet, the
 table says so.
@@ -278,9 +279,9 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - Per-stage loss currents in the model, delivered currents compared
        where the shunt conducts.
-     - The model bench's row model_agree: 4.29 % at typ and 1.03 % at
-       fast_hot, missed at slow_cold (12.9 %, where the pump's output at 300 mV
-       is 22 mV) and listed in ``signoff/pending``. The model carries the
+     - The model bench's row model_agree: 4.22 % at typ and 1.05 % at
+       fast_hot, missed at slow_cold (50.9 %, where the pump's output at 300 mV
+       is 50 mV) and listed in ``signoff/pending`` (CI run of 2026-12-26). The model carries the
        well-junction currents;
        the substrate currents of the vertical PNPs are not in the model,
        because the extracted core that it is compared with has none.
@@ -289,7 +290,7 @@ from the runs that ``doc/runs.rst`` records.
      - serious
      - top prints STORE's mean slope over the last microsecond with the core
        on, held at zero or above by the row main_slope.
-     - Row main_slope at every corner: 3.54 mV/us at typ and 16.0 mV/us at fast_hot; -0.24 mV/us at slow_cold, missed and listed in ``signoff/pending`` (CI run of 2026-12-25, 30 points a cycle).
+     - Row main_slope at every corner: 3.59 mV/us at typ and 16.0 mV/us at fast_hot; -0.18 mV/us at slow_cold, missed, out of reach and listed in ``signoff/pending`` (CI run of 2026-12-26, 30 points a cycle).
    * - PR5
      - The bench allowances added up to about 211 CPU minutes against the
        150-minute cap.
@@ -304,3 +305,93 @@ from the runs that ``doc/runs.rst`` records.
      - ``scripts/rule_margins.py`` measures the LU.b tie distance and the
        wide-line spaces of the drawn core; signoff's DRC stays the gate.
      - ``make rule-margins`` and its tests on drawn cases.
+
+The landed design (corners and mismatch closed, rect_core drawn and
+extracted, the model and the datasheet) was read once more as a design
+review, against a whole CI run on a clean clone (findings RV1 to RV7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - rect and rect_low printed no figure where the settled output lies far
+       below their start: rect at slow_cold, rect_low at typ and slow_cold.
+     - serious
+     - The rect benches settle the ladder quasi-statically at 9.15 and then
+       91.5 MHz, calibrate the source, and run one pass of 1830 cycles at
+       915 MHz from the cycle means, with the conduction check and the drift
+       limit kept.
+     - rect and rect_low print a figure at every corner in the whole run
+       (rect 0.6268 V at slow_cold, rect_low 0.390, -0.432 and 1.109 V);
+       the long runs at slow_cold and the halving runs in ``doc/runs.rst``,
+       sections "Rectifier at every corner" and "Long runs at slow_cold".
+       The halving moved slow_cold by 4.4 mV (rect_step_check, open).
+   * - RV2
+     - model_agree at slow_cold read 12.9 % from held references whose
+       current was still rising.
+     - serious
+     - The held references settle at 9.15 and 91.5 MHz and then at 915 MHz,
+       and take their means from the integral of the written current
+       (``meas avg`` misread them under the carrier).
+     - Row model_agree in the whole run and held runs of 40000 cycles at
+       slow_cold and typ (``doc/runs.rst``, "Model bench"). It misses at
+       slow_cold, 50.9 %, set by an output near 0 V at 300 mV, and stays in
+       ``signoff/pending`` with six attempts.
+   * - RV3
+     - CI took 48 minutes of wall time and 144 to 155 CPU minutes, set by
+       top at slow_cold (2037 s).
+     - serious
+     - top approaches release at 91.5 MHz from a clean start; the rect
+       benches settle at a lower carrier; the model's held runs start from
+       the settled ladder; thr's and on's trials end at release.
+     - ``.ci/run``'s printed times: 2096 s of wall time and 8520 s of CPU in
+       the CI run of 2026-12-26 (commit 95abd60), with two long runs beside
+       it; top 959 to 1077 s a corner. Not met: ci_cpu and top_cpu stay in
+       ``signoff/pending`` with each bench's time (``doc/runs.rst``, "Whole
+       sign-off run in CI").
+   * - RV4
+     - thr's sample 3 at slow_cold found its operating point only through
+       the transient fallback; two typ samples stopped on 'timestep too
+       small'.
+     - minor
+     - Every trim trial and ramp starts from STORE = 0 with every node at
+       0 V; thr runs at half the fixture's truncation tolerance, which let
+       sample 5 at slow_cold through its release edge.
+     - thr with 50 samples at typ and at slow_cold, recorded in
+       ``doc/runs.rst``, "Wake benches from a defined start": no log
+       mentions gmin or source stepping, the fallback or 'timestep too
+       small'; release_mismatch and hysteresis_mismatch in the whole run.
+   * - RV5
+     - The trim budget's 24 mV step and +-180 mV span exclude each other in a
+       four-bit binary trim about code 8.
+     - minor
+     - The plan's budget reads a largest step of 25 mV and a span of at
+       least -180 and +160 mV.
+     - ``make run-trim-codes``: largest step 24.3 mV, span -187.5 and
+       +162.4 mV (``doc/runs.rst``, "Trim codes and the header").
+   * - RV6
+     - The C-only extraction holds no n-well to substrate junction on the
+       pump wells.
+     - minor
+     - The kit's ddnwpsub on each of the seven ladder wells as bench parts in
+       the rect benches (``benches/wells.inc``), with the drawn area and
+       perimeter, its sidewall charge written as area junctions.
+     - Rows rect_out, rect_vdd and rect_out_250 on the extracted core. The
+       L-match was fitted without the junctions and is not fitted again
+       (``doc/design_notes.rst``, "Well junctions missing from the
+       extraction").
+   * - RV7
+     - rect_out at slow_cold settles near 0.63 V and no design inside the
+       kit's recommended MIM total reaches 1.2 V.
+     - serious
+     - The locked row carries out_of_reach with the three designs' records
+       (``doc/attempts/rect_out``); main_slope carries out_of_reach with
+       three records of its own (``doc/attempts/main_slope``); both stay
+       printed as unmet.
+     - The release runs (``doc/runs.rst``, "Release run").

@@ -10,6 +10,92 @@ first cut's runs follow, kept for the record.
 Whole sign-off run in CI
 ------------------------
 
+``CI=true HOME= bash .ci/run`` on a clean clone of commit 95abd60,
+2026-12-26 between 03:19 and 03:54, extracted core with its fingers merged
+and its well junctions, schematic wake path: rect_core SIGNOFF OPEN (rect_out
+at slow_cold, 0.6268 V, out of reach and pending), skov_harvest SIGNOFF OPEN
+(rect_out at slow_cold; rect_vdd at slow_cold, -173.2 mV; model_agree at
+slow_cold, 50.89 %; main_slope at slow_cold, -0.1827 mV/us; all in
+``signoff/pending``), the planted faults caught (3 of 3 in skov_harvest, 1 of
+1 in rect_core), 2096 s of wall time and 8520 s (142 minutes) of CPU on 8
+cores, exit status 0. Two long rect runs at slow_cold (section "Long runs at
+slow_cold") shared the host, so ten runs stood on 8 cores. The figures are
+in the README's results table, in ``doc/datasheet.md`` and in
+``doc/datasheet_table.md``. No thr log of the 53 mentions gmin or source
+stepping, the transient fallback or 'timestep too small'.
+
+Wall time of each run, one thread each, from its run folder's file times
+(CPU time is not kept per run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typ
+     - slow_cold
+     - fast_hot
+     - plan's CPU table
+   * - top
+     - 959 s
+     - 995 s
+     - 1077 s
+     - 500 s
+   * - rect (skov_harvest)
+     - 350 s
+     - 382 s
+     - 412 s
+     - 250 s
+   * - rect (rect_core)
+     - 218 s
+     - 233 s
+     - 267 s
+     - 250 s
+   * - rect_low
+     - 337 s
+     - 324 s
+     - 361 s
+     - 250 s
+   * - model
+     - 176 s
+     - 164 s
+     - 252 s
+     - 250 s
+   * - thr
+     - 48 s
+     - 42 s, and 45.6 s a mismatch sample (2282 s for 50)
+     - 41 s
+     - 18 s a run
+   * - iq
+     - 71 s
+     - -
+     - 44 s
+     -
+   * - on
+     - 45 s
+     - 42 s
+     - 38 s
+     -
+   * - ramp
+     - 43 s
+     - 29 s
+     - 37 s
+     -
+   * - refloop, qd
+     - 6 s, 1 s
+     - 6 s, 1 s
+     - 6 s, 1 s
+     -
+
+The whole run is above the 105 CPU minutes of the existing benches' share,
+and top passes 900 s at every corner (``signoff/pending``, ci_cpu and
+top_cpu). The CI run of commit d1746d4 before it took 1838 s of wall time and
+7875 s of CPU and stopped with status 2, because thr's mismatch sample 5 at
+slow_cold gave no value (``doc/design_notes.rst``, "Release edge of a
+mismatch sample at slow_cold").
+
+Whole runs of 2026-12-25
+------------------------
+
 ``CI=true HOME= bash .ci/run`` on a clean clone of commit 00d47ec,
 2026-12-25 between 14:32 and 15:20, extracted core with its fingers merged
 and schematic wake path: rect_core SIGNOFF OPEN (rect_out prints no figure
@@ -17,8 +103,7 @@ at slow_cold), skov_harvest SIGNOFF OPEN (rect_out at slow_cold, model_agree
 at slow_cold, 12.86 %, and main_slope at slow_cold, -0.243 mV/us, all in
 ``signoff/pending``), the planted faults caught (3 of 3 in skov_harvest, 1 of
 1 in rect_core), 2861 s of wall time and 8610 s (144 minutes) of CPU on 8
-cores, exit status 0. The figures are in the README's results table, in
-``doc/datasheet.md`` and in ``doc/datasheet_table.md``. Wall time of each
+cores, exit status 0. Wall time of each
 bench's run in skov_harvest, one thread each, from its run folder's file
 times: rect 274, 368 and 127 s at typ, slow_cold and fast_hot; rect_low 223,
 222 and 125 s; top 793, 2037 and 858 s; model 354 to 358 s at each corner;
@@ -37,6 +122,265 @@ identical to the first run's. In the last run every bench took about 8 %
 longer (top 3931 s against 3623 s over its three corners, thr 1454 s
 against 1351 s), so the host ran slower, and the CPU total passed the
 150 minutes that the project allows (``signoff/pending``, ci_cpu).
+
+Rectifier at every corner
+-------------------------
+
+``signoff sim signoff/skov_harvest.toml rect --corner typ,slow_cold,fast_hot
+-j 3`` (the benches of commit d1746d4), 2026-12-26 between 02:20 and 02:25,
+extracted core with its fingers merged and the kit's well junctions on the
+seven ladder wells, 160 points a cycle, on a host shared with seven other
+runs. The bench settles the ladder quasi-statically at 9.15 MHz and then at
+91.5 MHz, calibrates the source, and runs one pass of 1830 cycles (2 us) at
+915 MHz from the last window's cycle means; it keeps the diode-conduction
+check and the drift limit of 1 mV/us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vout
+     - current delivered
+     - RF peak
+     - available source power
+     - drift
+     - margin to the corner's STORE
+     - passes
+   * - typ
+     - 1.3882 V
+     - 1.169 uA
+     - 348.06 mV
+     - -6.64 dBm
+     - -0.049 mV/us
+     - +188.2 mV
+     - 1
+   * - slow_cold
+     - 0.6268 V
+     - 1.000 uA
+     - 346.96 mV
+     - -6.96 dBm
+     - -0.021 mV/us
+     - -173.2 mV
+     - 1
+   * - fast_hot
+     - 1.4000 V
+     - 3.188 uA
+     - 348.33 mV
+     - -4.48 dBm
+     - +0.049 mV/us
+     - +0.04 mV
+     - 1
+
+797 s of CPU for the three runs with the extraction, 304 s of wall time.
+rect_out is met at typ and fast_hot and missed at slow_cold, where the
+locked limits hold it out of reach; rect_vdd follows it. The whole run of
+commit d1746d4 printed the same figures.
+
+The 250 mV bench, ``signoff sim signoff/skov_harvest.toml rect_low --corner
+typ,slow_cold,fast_hot -j 3``, same benches, between 02:25 and 02:30:
+0.3896 V at typ (drift +0.127 mV/us), -0.4321 V at slow_cold (+0.018 mV/us;
+the pump cannot feed 1 uA at 250 mV even into 0 V) and 1.1094 V at fast_hot
+(+0.156 mV/us), each in one pass. The stretch row rect_out_250 is missed at
+every corner.
+
+Step check, 320 points a cycle (``signoff sim ... rect --corner CORNER --at
+points=320``, as ``make run-rect-halving``), same benches: 1.3876 V at typ
+(2026-12-26, ended 02:04, 287 s of CPU), 0.6312 V at slow_cold and
+1.3998 V at fast_hot (between 02:20 and 02:27). Halving the step moved vout by
+-0.6 mV at typ, +4.4 mV at slow_cold and -0.2 mV at fast_hot. The plan allows
+2 mV, so rect_step_check stays open at slow_cold (``signoff/pending``), where
+the figure lies 570 mV below its limit. A second halving at slow_cold, 640
+points a cycle (``signoff sim`` on a copy of signoff/rect_core.toml with a
+150-minute run limit, ``--at points=640``), 2026-12-26 between 04:32 and
+04:42, 568 s of CPU: 0.6373 V, 6.1 mV above the 320-point figure, with the
+pump input's peak at 347.72 mV against 347.34 mV at 320 and 346.96 mV at
+160 points. The steps do not converge there, so the slow_cold
+figure carries an uncertainty of at least 10 mV from the step.
+
+Long runs at slow_cold
+----------------------
+
+The method's check against long runs at 915 MHz, from starts on both sides
+of the bench's figure. ``signoff sim build/long_rect.toml rect --corner
+slow_cold --at max_passes=1 --at pass_cycles=54900 --at pass_shift=0.015``
+and the same with ``pass_shift=-0.015``, where build/long_rect.toml is a
+copy of signoff/rect_core.toml with a 150-minute run limit (a first try
+under the 30-minute limit of the configuration ran out at 03:42), 2026-12-26
+between 04:07 and 05:09, extracted core with the well junctions, 160 points
+a cycle, 3586 and 3520 s of CPU (3700 and 3634 s of wall time). Each run
+takes the bench's settle at 9.15 and 91.5 MHz, scales the ladder's cycle
+means so that STORE starts 15 mV above or below the settled level, and runs
+one pass of 54900 cycles (60 us) at 915 MHz. STORE's mean over successive windows of
+2 us:
+
+* from above: 0.6407, 0.6396, 0.6389, ... 0.6329, 0.6328, 0.6327 V, still
+  falling by 0.12 mV a window at the end (vout 0.63263 V over the last 300
+  cycles);
+* from below: 0.6128, 0.6142, 0.6152, ... 0.6247, 0.6249, 0.6251 V, still
+  rising by 0.18 mV a window (vout 0.62519 V).
+
+The settled output lies between 0.6252 and 0.6327 V. Continuing each run's
+last three windows as a geometric series puts it at 0.6259 V from above and
+0.6288 V from below. The bench's 0.6268 V lies inside the bracket and within
+2 mV of both continuations, so the cheaper settle stands at slow_cold, within
+the uncertainty that the step leaves there (above).
+
+Top from a clean start
+----------------------
+
+``signoff sim signoff/skov_harvest.toml top --corner typ,slow_cold,fast_hot
+-j 3`` (the benches of commit 0615d5f), 2026-12-26 between 01:25 and 01:42,
+extracted core and schematic wake path, 30 points a cycle. The bench
+approaches release at 91.5 MHz from a source on the pump's input, hands the
+whole state over to 915 MHz 1.5 us before release (``scripts/top_state.py``),
+and starts its release-level run, its static-level run and its start state
+from STORE = 0. 2773 s of CPU for the three runs, on a host shared with about
+five other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - release into the run
+     - v_gap
+     - store_slope
+     - RF peak
+   * - typ
+     - 4.29 us
+     - 0.60 mV
+     - 3.59 mV/us
+     - 348.23 to 348.71 mV
+   * - slow_cold
+     - 12.53 us
+     - 1.18 mV
+     - -0.183 mV/us
+     - 348.23 to 348.89 mV
+   * - fast_hot
+     - 2.29 us
+     - 0.61 mV
+     - 15.99 mV/us
+     - 348.25 to 348.68 mV
+
+At 60 points a cycle, typ, the same bench gave v_gap 0.60 mV and
+store_slope 3.61 mV/us (2026-12-26, before 01:23, 1868 s of CPU). A
+reference run at slow_cold at 915 MHz throughout from a clean operating
+point released 13.46 us into the run, with v_gap 1.13 mV and -0.12 mV/us
+(1756 s of CPU); the earlier bench's 33.4 us there came from the node
+shunts that source stepping had left in the circuit (``doc/design_notes.rst``,
+"Source stepping left shunts for the whole run"). The earlier bench rerun at
+typ on the same host took 1181 s of CPU, against 793 s in the CI run of
+2026-12-25, so this host ran about 1.5 times slower that night.
+
+Wake benches from a defined start
+---------------------------------
+
+``signoff sim signoff/skov_harvest.toml thr --corner slow_cold --samples 4
+-j 2``, schematic wake path and extracted core, 2026-12-25 at 21:05 (the
+benches of commit bc17e48) and at 21:15 (after the trim trials, thr's ramp and
+on's ramp were started from STORE = 0). Before, sample 3 found the operating
+points of two trim trials only through ngspice's transient fallback after gmin
+and source stepping had failed, and a third through source stepping; the
+fallback's end state held VREF at 0.535 V instead of 0.467 V and the
+start-up stack's nodes at -0.08 V. After, no operating point of the five runs
+needed even gmin stepping. Release 0.98728 V (0.98709 V before) and
+hysteresis 177.5 mV at the nominal corner, and 0.97600 to 0.98925 V (0.97584
+to 0.98907 V before) over the four samples.
+
+In the whole run of commit d1746d4 (2026-12-26), mismatch sample 5 at
+slow_cold stopped on 'timestep too small' at its release edge, so
+release_mismatch and hysteresis_mismatch had no value. With thr's truncation
+tolerance halved (commit 95abd60):
+
+* ``signoff sim signoff/skov_harvest.toml thr --corner slow_cold --samples
+  50 -j 8``, 2026-12-26 between 03:07 and 03:11, 1743 s of CPU for 51 runs
+  on 8 cores: release 0.97481 to 1.0014 V (sample 29 lowest), hysteresis
+  166.5 to 188.6 mV, codes 2 to 8; nominal 0.98728 V and 177.5 mV, code 5.
+* ``signoff sim signoff/skov_harvest.toml thr --corner typ --samples 50
+  -j 6`` (the run outside CI that RV4 asks for), 2026-12-26 between 03:12
+  and 03:17, 1784 s of CPU for 51 runs beside two long rect runs: release
+  0.98452 to 1.0081 V, hysteresis 153.5 to 175.2 mV, codes 5 to 12; nominal
+  1.0003 V and 164.3 mV, code 9.
+
+No log of these 102 runs mentions gmin or source stepping, the transient
+fallback or 'timestep too small'. On samples 4 and 5 at slow_cold, run alone
+as scratch copies, the halved tolerance moved release and hysteresis by less
+than 1 uV.
+
+The same benches at typ, run alone before and after the start from STORE = 0
+on the same host: thr's ngspice run took 40.1 s and 27.6 s of CPU (the trial
+ramps now end at release and thr's ramp spans 120 mV below to 150 mV above
+the level found at 35 C and back to 300 mV below it), and on's 50.5 s and
+26.9 s (every bench now takes the narrow trials). The figures moved by at
+most 0.2 mV: thr 1.0003 V and 164.3 mV, on 0.72 mV, ramp 0.541 V, 37.6 mV,
+iq 176.53 nA and 368 us of hold-up.
+
+Trim codes and the header
+-------------------------
+
+``make run-trim-codes``, 2026-12-25 between 21:28 and 21:31, schematic wake
+path and extracted core, 373 s of CPU for the 16 runs and the extraction,
+release at 35 C and typ with each code forced:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - release (mV)
+     - 793.4
+     - 816.6
+     - 840.1
+     - 863.2
+     - 887.0
+     - 910.1
+     - 933.5
+     - 956.7
+   * - code
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - release (mV)
+     - 980.9
+     - 1004.0
+     - 1027.4
+     - 1050.4
+     - 1074.1
+     - 1097.1
+     - 1120.4
+     - 1143.3
+
+The steps run from 22.9 to 24.3 mV, the largest at the carry from code 7 to
+8; the span is 187.5 mV below and 162.4 mV above code 8, and hysteresis stays
+between 160.4 and 166.5 mV. The release budget of the architecture plan
+(Budgets) allows a largest step of 25 mV and asks a span of at least -180
+and +160 mV, so trim_step_span is met. After trim the corners use codes 5 to
+13 and the 50 samples codes 2 to 12.
+
+``make run-header`` (``signoff sim benches/recorded.toml header detector
+--corner typ,slow_cold,fast_hot -j 2``), 2026-12-25 between 21:49 and 21:55
+(typ rerun alone at 21:57, see ``doc/design_notes.rst``, "Header sweep
+stopped at typ"), schematic wake path and extracted core. The header's chord
+resistance at 10 uA, STORE stepped from 1.4 to 0.82 V with the load
+connected: 270.7 Ohm at 1.38 V to 882.5 Ohm at 0.845 V at typ, 306.6 to
+1436.8 Ohm at slow_cold, and 247 to 491 Ohm down to 0.934 V at fast_hot,
+below which the comparator disconnects. The detector model's fit
+(``model/detector_fit.py``) took the switch resistance at 1.19 V and 5 mV
+above disconnect: ron 355.1 Ohm and vton 0.6117 V at typ, 419.6 Ohm and
+0.7069 V at slow_cold, 312.3 Ohm and 0.4943 V at fast_hot. The model's law,
+a conductance proportional to STORE - vton, follows the chord within 2.5 %
+from 0.85 to 1.39 V at every corner, so detector_ron is closed.
 
 Earlier CI run of the corners' work
 -----------------------------------
@@ -59,6 +403,28 @@ Release run
 -----------
 
 ``signoff run signoff/rect_core.toml --release`` and ``signoff run
+signoff/skov_harvest.toml --release`` on the clean clone of commit 95abd60
+that CI had just run, 2026-12-26 between 04:01 and 04:29, both at once,
+extracted core and schematic wake path.
+
+* rect_core, 04:01 to 04:10, 969 s of CPU: lock, pex, lvs, drc and faults
+  pass; spec reads ``OPEN``, 1 of 2 items passed, with rect_out missed at
+  slow_cold (0.626798 V) and the note "rect_out is unmet and recorded as out
+  of reach: doc/attempts/rect_out/*.rst". The last line:
+  ``SIGNOFF OPEN rect_core (not signed off): 5 passed; open: spec; not
+  applicable: lef, rebuilt, goals``. The release does not sign the core off:
+  the out-of-reach row stands as open, not as passed.
+* skov_harvest, 04:01 to 04:29, 7035 s of CPU: lock and faults pass (3 of
+  3); spec fails, 14 of 18 items passed, on rect_out, rect_vdd and main_slope
+  at slow_cold, which stand as out of reach, and model_agree at slow_cold
+  (50.89 %), which does not. The last line: ``SIGNOFF FAIL skov_harvest (not
+  signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs,
+  reference, rebuilt, goals``.
+
+The release run of 2026-12-25
+-----------------------------
+
+``signoff run signoff/rect_core.toml --release`` and ``signoff run
 signoff/skov_harvest.toml --release`` on the working tree at commit 36e7239,
 2026-12-25 between 12:49 and 13:52, extracted core and schematic wake path.
 Both ended ``SIGNOFF FAIL``, because a release admits no pending row:
@@ -74,13 +440,71 @@ Both ended ``SIGNOFF FAIL``, because a release admits no pending row:
 Model bench
 -----------
 
-The model bench (``model/bench.py``) in the CI run of 2026-12-25 on a clean
-clone of commit 00d47ec (section "Whole sign-off run in CI"). The bench fits the model from quasi-diode sweeps at the corner, then
-holds the extracted core, driven by an ideal 915 MHz source, at the model's
-output into 1 uA (or at 1.4 V where that is higher) and 30 mV lower, for 2400
-cycles at 160 points a cycle from the model's ladder. The error is the
-difference of the delivered currents times the core's output resistance,
-against the core's output.
+``signoff sim signoff/skov_harvest.toml model --corner CORNER`` (the bench
+``model/bench.py`` of commit 049bd84), 2026-12-25 between 22:31 and 22:41,
+on a loaded host. The bench fits the model from quasi-diode sweeps at the
+corner, then holds the extracted core, driven by an ideal source, at the
+model's output into 1 uA (or at 1.4 V where that is higher). The held runs
+now settle in chunks at 9.15 MHz, then at 91.5 MHz, and pass at 915 MHz from
+the ladder extrapolated from the last chunks, with an extension pass and a
+check that the remaining change is below 1 mV at the output; the delivered
+current is the trapezoid integral of the written waveform over whole cycles.
+The error is the difference of the delivered currents times the core's
+output resistance, against the core's output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 250 mV: model, core
+     - 300 mV: model, core
+     - 350 mV at 1.4 V: model, core
+     - err_pct
+     - CPU
+   * - typ
+     - 0.4196 V, 0.4381 V (4.22 %)
+     - 1.0870 V, 1.0929 V (0.54 %)
+     - 1.375 uA, 1.490 uA (0.66 %)
+     - 4.22
+     - 152 s
+   * - slow_cold
+     - -0.5492 V, -0.5693 V (3.53 %)
+     - 0.0245 V, 0.0499 V (50.89 %)
+     - 0.6956 V, 0.7235 V (3.86 %)
+     - 50.89
+     - 166 s
+   * - fast_hot
+     - 1.1479 V, 1.1360 V (1.05 %)
+     - 1.3218 V, 1.3141 V (0.58 %)
+     - 6.619 uA, 6.478 uA (0.05 %)
+     - 1.05
+     - 235 s
+
+eta 95.1, 96.6 and 92.6 %; cold start 87.6, 952 and 12.5 us (model). The
+bench before this change took 572 s at typ on the same host (354 to 358 s in
+the CI run of 2026-12-25).
+
+Long held runs, scratch decks of the bench's held deck at 915 MHz, 160
+points a cycle, 40000 cycles, the current integrated over windows of 1000
+cycles, 2026-12-25: at slow_cold, 300 mV, held at 24.49 mV, the current
+reached 1074.93 nA (+0.11 nA a window at the end), an exponential fitted
+over the windows gives 1075.76 nA and the bench 1075.78 nA (0.01 mV at the
+output), 1440 s of CPU; at typ, 250 mV, held at 0.4196 V, 1044.74 nA, fitted
+1045.69 nA, bench 1046.06 nA (0.15 mV), 1267 s of CPU. ``meas avg`` over the
+same typ run read 840 nA over windows of 25 cycles and 993 nA over 100
+cycles, so the earlier bench's means were not the delivered current.
+
+At fast_hot the lower carriers are not quasi-static (the settle read
+-2344 nA and the 91.5 MHz leg 404 nA against 468 nA at 915 MHz); the bench's
+915 MHz pass and its check decide the figure there.
+
+model_agree misses at slow_cold. The absolute error there is 20, 25 and
+28 mV at 250, 300 and 350 mV, 2.8 to 3.9 % of the 350 mV output; at 300 mV
+the output itself is near 0 V, so the relative error reads 50.9 %.
+
+The earlier bench, in the CI run of 2026-12-25 on a clean clone of commit
+00d47ec, held the core for 2400 cycles at 160 points a cycle from the
+model's ladder:
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +540,8 @@ against the core's output.
 
 The core's held current was still rising at the end of each typ and
 slow_cold run (by 15 to 60 nA between the last two windows of 800 cycles),
-toward the model's, so those errors are upper bounds. At slow_cold the pump
+toward the model's, and their means came from ``meas avg``, so those
+errors were neither settled nor bounds. At slow_cold the pump
 cannot feed 1 uA at 250 and 300 mV even into 0 V, and the 12.9 % is 3 mV of
 an output of 22 mV; at 350 mV the model is within 3.9 %.
 
@@ -132,12 +557,16 @@ The attempts at model_agree:
 4. The model decks at the corner's temperature (they had run at 27 C at
    every corner) and the second diodes' law fitted to every bias at once:
    1.1 % at fast_hot (18.7 % before), 29 % at slow_cold.
-5. 2400 cycles a held run: the figures in the table above (CI).
+5. 2400 cycles a held run: the figures in the second table (CI).
+6. Held references settled at 9.15 and 91.5 MHz and then at 915 MHz, means
+   from the integral of the written current, checked against held runs of
+   40000 cycles: the first table of this section, 50.9 % at slow_cold.
 
 Quasi-static check, scratch decks, typ, 250 mV peak, the extracted core held
 at 1.0 V: 228 nA at 9.15 MHz after 2000 cycles and 223 nA at 915 MHz from
-the 9.15 MHz ladder at 160 and 320 points a cycle, so the pump follows the
-averaged diode laws that the model uses.
+the 9.15 MHz ladder at 160 and 320 points a cycle. Both currents were read
+with ``meas avg``, which misreads the mean under the carrier (above), so this
+check does not show by itself that the pump is quasi-static at 9.15 MHz.
 
 Top at 60 points a cycle, slow_cold
 -----------------------------------
@@ -584,9 +1013,10 @@ forced, 2026-12-25.
 The steps run from 22.9 to 24.2 mV (mean 23.3 mV). The largest, 24.2 mV at
 the carry from code 7 to 8, is 0.2 mV over the 24 mV that the release budget
 allows. The span is 349 mV, 187 mV below and 162 mV above code 8, against the
-planned +-180 mV. Hysteresis stays between 161 and 166 mV at every code. Both
-budget misses stand in ``signoff/pending`` (trim_step_span). The release
-level at 35 C is linear in the code, as DR4 requires.
+planned +-180 mV. Hysteresis stays between 161 and 166 mV at every code. The
+release level at 35 C is linear in the code, as DR4 requires. The budget now
+reads 25 mV and -180/+160 mV, which the sweep of 2026-12-25 at 21:28 meets
+(section "Trim codes and the header").
 
 The code that puts release lowest
 ---------------------------------

@@ -25,62 +25,69 @@ STORE, and no clocked logic.
 ## Results
 
 The rectifier core is drawn (`layout/rect_core.py`) and every rectifier
-figure comes from its extracted netlist. The wake path is simulated from its
-schematic, with the extracted core inside the macro. The table gives the
-figures of the whole sign-off run in CI of 2026-12-25 (`.ci/run` on a clean
-clone of commit 00d47ec, `doc/runs.rst`). `signoff/pending` lists every open item, and
-[doc/datasheet.md](doc/datasheet.md) is generated from the same run.
+figure comes from its extracted netlist, with the kit's well junctions added
+on the pump wells. The wake path is simulated from its schematic, with the
+extracted core inside the macro. The table gives the figures of the whole
+sign-off run in CI of 2026-12-26 (`.ci/run` on a clean clone of commit
+95abd60, `doc/runs.rst`). Only `SIGNOFF PASS` is signed off: that run ended
+`SIGNOFF OPEN` for both configurations, with the items below listed in
+`signoff/pending`. [doc/datasheet.md](doc/datasheet.md) is generated from the
+same run.
 
 | row | limit | view | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| rect_out | at least 1.2 V | extracted | 1.392 V | no figure (below 0.89 V) | 1.399 V | missed at slow_cold |
-| rect_out_250 (stretch) | at least 1.2 V | extracted | no figure (about 0.41 V) | no figure | 1.173 V | missed |
+| rect_out | at least 1.2 V | extracted | 1.388 V | 0.627 V | 1.400 V | missed at slow_cold, out of reach (three designs recorded) |
+| rect_out_250 (stretch) | at least 1.2 V | extracted | 0.390 V | -0.432 V | 1.109 V | missed |
 | qd_eta | at least 90 % | schematic | 96.2 % | 97.0 % | 92.5 % | met |
 | release | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
-| release_mismatch, 50 samples | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.003 V | | met |
-| hysteresis | 80 to 220 mV | schematic wake path, extracted core | 164 mV | 177 mV | 162 mV | met |
-| hysteresis_mismatch, 50 samples | 80 to 220 mV | schematic wake path, extracted core | | 166 to 194 mV | | met |
+| release_mismatch, 50 samples | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.001 V | | met |
+| hysteresis | 80 to 220 mV | schematic wake path, extracted core | 164 mV | 178 mV | 162 mV | met |
+| hysteresis_mismatch, 50 samples | 80 to 220 mV | schematic wake path, extracted core | | 166 to 189 mV | | met |
 | quiescent | at most 250 nA | schematic wake path, extracted core | 176.5 nA | | | met |
 | load_off | at most 0.1 V | schematic wake path, extracted core | 0.04 mV | 0.05 mV | 0.06 mV | met |
 | ref_startup | at most 0.8 V | schematic wake path, extracted core | 0.541 V | 0.745 V | 0.578 V | met |
 | ref_loop | at most 0.8 | schematic | 0.344 | 0.346 | 0.313 | met |
-| load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.07 mV | 0.50 mV | met |
+| load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.08 mV | 0.50 mV | met |
 | main | one release | schematic wake path, extracted core | 1 | 1 | 1 | met |
 | main_typ | at most 50 mV | schematic wake path, extracted core | 0.60 mV | | | met |
-| model_agree | at most 5 % | model against extracted | 4.29 % | 12.9 % | 1.03 % | missed at slow_cold |
-| model_cold_start (stretch) | printed | model | 87.6 us | 951 us | 12.5 us | printed |
+| model_agree | at most 5 % | model against extracted | 4.22 % | 50.9 % | 1.05 % | missed at slow_cold |
+| model_cold_start (stretch) | printed | model | 86.5 us | 952 us | 13.1 us | printed |
 | model_eta (own) | at least 90 % | model | 95.1 % | | | met |
 | iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 3916 nA | missed |
-| main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 3.54 | -0.24 | 16.0 | missed at slow_cold |
+| main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 3.59 | -0.18 | 16.0 | missed at slow_cold, out of reach (three records) |
+| rect_vdd (own) | at least -10 mV | extracted | +188 mV | -173 mV | +0.04 mV | missed at slow_cold, out of reach (follows rect_out) |
 | ramp_out (own) | at most 0.1 V | schematic wake path, extracted core | 38 mV | 52 mV | 45 mV | met |
 
-The pump misses 1.2 V into 1 uA at slow_cold. Runs of 60 us on the extracted
-core from an ideal 350 mV source fell from both 1.0 V and 1.3 V through 0.89
-and 1.07 V, the model settles at 0.70 V, and the whole macro's STORE falls at
-0.17 to 0.24 mV/us there with the core on (main_slope). The rect bench
-accepts a pass only when every diode conducted in it, and at slow_cold it
-prints no figure. An earlier bench without that check printed 1.387 V from a
-ladder whose bottom had floated up (`doc/design_notes.rst`). At 250 mV the
-rect_low bench starts at 1.15 V, above the settled output at typ and
-slow_cold, and prints nothing there; the model bench's core, held at the
-model's output, puts that output near 0.41 V at typ.
+The pump misses 1.2 V into 1 uA at slow_cold: it settles at 0.627 V there,
+below the release level, so the whole macro's STORE falls at 0.18 mV/us with
+the core on (main_slope), toward the disconnect level. No design inside the
+kit's recommended MIM total reaches 1.2 V at ss and 0 C; the three designs
+tried are recorded in `doc/attempts/rect_out/`, and the locked limits hold
+the row out of reach. At 250 mV the pump reaches 0.39 V at typ and cannot
+feed 1 uA at all at slow_cold.
 
-At typ and fast_hot the rectifier's output sits on the knee of the 1.4 V
-bench shunt. The rect bench prints a figure only from a pass in which STORE
-and every ladder node ended above their starts, every diode conducted, and
-STORE drifted by less than 1 mV/us. Halving its step of 160 points a cycle
-raised the output by 2.8 mV at typ (recorded run, extracted), more than the
-2 mV that the plan allows, and that item stays open.
+The rect benches settle the ladder at 9.15 and then 91.5 MHz, calibrate the
+source and run one pass of 2 us at 915 MHz, and print a figure only from a
+pass in which every diode conducted and STORE drifted by less than 1 mV/us.
+Halving their step of 160 points a cycle moved the output by 0.6 mV at typ,
+0.2 mV at fast_hot and 4.4 mV at slow_cold (recorded runs, extracted), where
+the plan allows 2 mV, and a second halving moved slow_cold by 6.1 mV more, so
+that item stays open at slow_cold. At typ and
+fast_hot the output sits on the knee of the 1.4 V bench shunt.
 
 Available source power for 350 mV peak at the pump input, from the rect
-bench of the same run: -8.10 dBm at typ and -5.60 dBm at fast_hot (none at
-slow_cold, where the bench prints no figure). The L-match loses 11.5 dB,
-because the pump's input is 0.063 - j18.3 ohm at typ (extracted, `make
-match`) and the inductor's Q is 30. That loss is the price of a pump sized
-for 350 mV at ss and 0 C, which still falls short there. With RF off at
-fast_hot and 1.4 V the pump leaks 3.9 uA back from STORE, so the 1 nF store
-carries the 1 uA core for 237 us (368 us at typ) after the feed stops (iq
-bench, extracted core, 2026-12-25).
+bench of the same run: -6.64 dBm at typ, -6.96 dBm at slow_cold and
+-4.48 dBm at fast_hot. The L-match loses 11.5 dB, because the pump's input
+is 0.063 - j18.3 ohm at typ (extracted, `make match`, without the well
+junctions, which the match has not been fitted to) and the inductor's Q is
+30. With RF off at fast_hot and 1.4 V the pump leaks 3.9 uA back from STORE,
+so the 1 nF store carries the 1 uA core for 237 us (368 us at typ) after the
+feed stops (iq bench, same run).
+
+CI's whole run took 2096 s of wall time and 8520 s (142 minutes) of CPU on
+8 cores, above the 105 CPU minutes that the plan's table gives the existing
+benches; top takes about 1000 s a corner (`signoff/pending`, ci_cpu and
+top_cpu).
 
 ![STORE, VLOAD and OUT through release](doc/top_typ.png)
 
@@ -108,7 +115,7 @@ sign-off run in `build/signoff`, with every row at every corner, its view and
 the figures that are no rows. The plots are drawn by `scripts/plots.py`
 (`make plots`) from the recorded runs and from the model bench of the last
 whole run. `make fresh-datasheet RUN_NAME='...'` makes a whole sign-off run
-first (as `make test`, about 50 minutes on 8 cores) and then both.
+first (as `make test`, about 35 minutes on 8 cores) and then both.
 
 ## Model
 
@@ -125,22 +132,25 @@ current and switch resistance from a sweep of the wake path
 (`model/detector_fit.py`). The model bench (`model/bench.py`) runs all of
 this at each corner, compares the model with the extracted core at 250, 300
 and 350 mV peak, and prints the model's cold-start time into 1 nF at 350 mV
-peak. In the CI run of 2026-12-25 the model agreed with the extracted core
-within 4.3 % at typ and 1.0 % at fast_hot. At slow_cold the pump cannot feed
-1 uA at 250 and 300 mV even into 0 V, and the error of 12.9 % there is 3 mV
-of a 22 mV output, so model_agree stays open (`doc/runs.rst`).
+peak. The held core settles at 9.15 and 91.5 MHz and then at 915 MHz, and its
+current is the integral of the written waveform. In the CI run of 2026-12-26
+the model agreed with the extracted core within 4.2 % at typ and 1.05 % at
+fast_hot. At slow_cold the pump cannot feed 1 uA at 250 and 300 mV even into
+0 V; the model is within 20 to 28 mV of the core at each level there, but at
+300 mV the core's output is 50 mV, so the relative error reads 50.9 % and
+model_agree stays open (`doc/runs.rst`, "Model bench").
 
 ![Rectifier output against RF peak, model and extracted core](doc/rect_model.png)
 
 Rectifier output into 1 uA against RF peak at the pump input, the model's
 line and the extracted core's points at 250, 300 and 350 mV (model bench of
-the CI run of 2026-12-25, commit 00d47ec). The bench's load is an ideal
+the CI run of 2026-12-26, commit 95abd60). The bench's load is an ideal
 1 uA sink, so below 0 V the pump cannot feed 1 uA even into 0 V.
 
 ![Cold start into 1 nF at 350 mV peak, model](doc/cold_start.png)
 
 The model's cold start from 0 V into 1 nF at 350 mV peak (same run): the
-wake path releases after 88 us at typ and 12 us at fast_hot. At slow_cold it
+wake path releases after 86 us at typ and 13 us at fast_hot. At slow_cold it
 releases after 952 us, the 1 uA core then pulls STORE down to the disconnect
 level, and the rail cycles on and off, because the pump cannot carry the
 core there.
@@ -184,11 +194,12 @@ make test    # unit tests, then signoff run on every configuration (what CI runs
 ```
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
-the open items, its wall time and its CPU time. The run of 2026-12-25 on a clean clone
-(`doc/runs.rst`) took 2861 s of wall time and 8610 s (144 minutes) of CPU on 8
-cores. Two later runs of the same benches took 8623 s and 9297 s (155
-minutes, on a host that ran every bench about 8 % slower), so the CPU total
-lies at the edge of the 150 minutes that the project allows.
+the open items, its wall time and its CPU time. The run of 2026-12-26 on a
+clean clone of commit 95abd60 (`doc/runs.rst`) took 2096 s of wall time and
+8520 s (142 minutes) of CPU on 8 cores, with two long rect runs beside it;
+the CI run of commit d1746d4 before it took 1838 s and
+7875 s. Both are above the 105 CPU minutes that the plan gives the existing
+benches (`signoff/pending`, ci_cpu).
 
 ## Ports
 
