@@ -3,7 +3,8 @@
 * Tap k of the ten-diode ladder sits at k/10 of STORE. Odd positions are each
 * stage's first diode (well on its cathode, P, but on VSS in stage 1), even
 * positions its second (well on the output of the stage two below, four taps
-* down, VSS for stages 1 and 2).
+* down, VSS for stages 1 and 2). Stage 1's first diode has its anode on VSS in
+* the pump, so position 1 holds its anode there and moves its cathode.
 * The ladder is set for STORE at 1.2 V and at 1.4 V whatever the corner's vdd,
 * because the pump holds its ladder there, and at the corner's vdd as well.
 .param swing=0.1
@@ -38,6 +39,18 @@ Xrest K K W sub_rest sensed
 Vsub_rest sub_rest 0 0
 .ends position
 
+* position 1: anode and well on VSS, the cathode below and above them
+.subckt grounded_position
+Vforward kf 0 {-swing}
+Xforward 0 kf 0 sub_forward sensed
+Vsub_forward sub_forward 0 0
+Vreverse kr 0 {swing}
+Xreverse 0 kr 0 sub_reverse sensed
+Vsub_reverse sub_reverse 0 0
+Xrest 0 0 0 sub_rest sensed
+Vsub_rest sub_rest 0 0
+.ends grounded_position
+
 * one ladder at a STORE level
 .subckt ladder level=1.2
 Vtap1 n1 0 {0.1 * level}
@@ -50,7 +63,7 @@ Vtap7 n7 0 {0.7 * level}
 Vtap8 n8 0 {0.8 * level}
 Vtap9 n9 0 {0.9 * level}
 Vtap10 n10 0 {level}
-Xp1 n1 0 position
+Xp1 grounded_position
 Xp2 n2 0 position
 Xp3 n3 n3 position
 Xp4 n4 0 position
