@@ -1,10 +1,10 @@
 * Quasi-diode eta at the ten ladder positions
 
 * Tap k of the ten-diode ladder sits at k/10 of STORE. Odd positions are each
-* stage's first diode (well on its cathode, P, but on VSS in stage 1), even
-* positions its second (well on the output of the stage two below, four taps
-* down, VSS for stages 1 and 2). Stage 1's first diode has its anode on VSS in
-* the pump, so position 1 holds its anode there and moves its cathode.
+* stage's first diode (well on its cathode, P), even positions its second
+* (well on the stage's input, two taps down, VSS in stage 1). Stage 1's first
+* diode has its anode on VSS in the pump, so position 1 holds its anode there
+* and moves its cathode with its well.
 * The ladder is set for STORE at 1.2 V and at 1.4 V whatever the corner's vdd,
 * because the pump holds its ladder there, and at the corner's vdd as well.
 .param swing=0.1
@@ -39,13 +39,13 @@ Xrest K K W sub_rest sensed
 Vsub_rest sub_rest 0 0
 .ends position
 
-* position 1: anode and well on VSS, the cathode below and above them
+* position 1: anode on VSS, the cathode and its well below and above it
 .subckt grounded_position
 Vforward kf 0 {-swing}
-Xforward 0 kf 0 sub_forward sensed
+Xforward 0 kf kf sub_forward sensed
 Vsub_forward sub_forward 0 0
 Vreverse kr 0 {swing}
-Xreverse 0 kr 0 sub_reverse sensed
+Xreverse 0 kr kr sub_reverse sensed
 Vsub_reverse sub_reverse 0 0
 Xrest 0 0 0 sub_rest sensed
 Vsub_rest sub_rest 0 0
@@ -66,13 +66,13 @@ Vtap10 n10 0 {level}
 Xp1 grounded_position
 Xp2 n2 0 position
 Xp3 n3 n3 position
-Xp4 n4 0 position
+Xp4 n4 n2 position
 Xp5 n5 n5 position
-Xp6 n6 n2 position
+Xp6 n6 n4 position
 Xp7 n7 n7 position
-Xp8 n8 n4 position
+Xp8 n8 n6 position
 Xp9 n9 n9 position
-Xp10 n10 n6 position
+Xp10 n10 n8 position
 .ends ladder
 
 Xl12 ladder level=1.2

@@ -58,8 +58,9 @@ Vsettle3 settle3 settle2 dc 0 sin(0 {settle_amp3} {3 * settle_carrier} 0 0 {sett
 Rsettle settle3 rf {settle_r}
 Xdut rf store 0 rect_core
 
-* Tie each pump well that sits on a ladder node to the substrate. The wells
-* of stage 1 and of stage 2's second diode sit on VSS and see no bias.
+* Tie each pump well that sits on a ladder node to the substrate. The well
+* of stage 1's second diode sits on VSS and sees no bias.
+Xwell_p1 xdut.p1 0 well_junction
 Xwell_p2 xdut.p2 0 well_junction
 Xwell_p3 xdut.p3 0 well_junction
 Xwell_p4 xdut.p4 0 well_junction
@@ -67,6 +68,7 @@ Xwell_p5 xdut.p5 0 well_junction
 Xwell_n1 xdut.n1 0 well_junction
 Xwell_n2 xdut.n2 0 well_junction
 Xwell_n3 xdut.n3 0 well_junction
+Xwell_n4 xdut.n4 0 well_junction
 
 * Load the core with 1 uA and the bench shunt through an ammeter. The board's
 * 1 nF is left off, so that the ladder alone sets how fast STORE settles.

@@ -2,11 +2,14 @@
 .subckt pump_stage RF IN OUT VSS WB P WA
 
 * Diodes
-* The first well sits on WA, its cathode P in every stage but the first,
-* whose P swings below VSS and would forward-bias its well to the substrate
-* (5.7 uA at fast_hot with the PNPs), so its well is on VSS. The second well
-* sits on WB, the output of the stage two below, a static forward bias that
-* lowers its threshold at ss and 0 C, where the pump is weakest.
+* The first well sits on WA, the cathode P, so the threshold drops while the
+* diode conducts and Vgs = Vbs = 0 in reverse. A well on the anode would
+* forward-bias the source in reverse (87 % eta at 70 C). In stage 1, P dips
+* below VSS on each negative half-cycle and forward-biases that well to the
+* substrate for part of the cycle.
+* The second well sits on WB, the stage's input, a static forward bias of
+* one stage step at the cathode. At two steps (0.56 V at 1.4 V) the cathode
+* junction and its vertical PNP outran the channel at ss and 70 C.
 XD1 IN P WA qdiode
 XD2 P OUT WB qdiode
 

@@ -33,11 +33,30 @@ MIM area over the kit's recommendation
 Stage 1's first well below VSS
    With its well on its cathode P, stage 1's first diode pulls its well about
    0.2 V below VSS on each negative half-cycle. With the vertical PNPs in the
-   run, that stage drew 5.7 uA from the substrate at fast_hot. Its well now
-   sits on VSS, which stops it and costs about 6 mV at slow_cold. With RF off
-   the stage's P node then rests 0.34 V above its well at fast_hot and 1.4 V,
-   and the core's leakage there rose from 2.15 to 3.70 uA (46 nA at typ), so
-   the hold-up time at fast_hot fell from 305 to 237 us.
+   run, that stage drew 5.7 uA from the substrate at fast_hot, and its well
+   was moved to VSS, its own anode. That tie failed eta at 70 C (below), and
+   the well is back on P1.
+
+Wells that leaked at 70 C
+   The qd bench held stage 1's first diode with its cathode on the 0.12 V
+   ladder tap and its well 0.22 V below its anode in forward, a bias that the
+   pump never applies. Biased as in the pump (anode and well on VSS, cathode
+   at -100 and +100 mV), the diode read 87.3 % eta at ff and 70 C, because in
+   reverse its well lies 100 mV below its source and the forward body bias
+   lowers the threshold. The second diodes, whose wells sat on the output of
+   the stage two below, read 75.3 % at ss and 70 C with the ladder at 1.4 V:
+   the cathode junction, 0.56 V forward-biased, and its vertical PNP carried
+   13 uA out of the cathode, more than the channel's forward current less its
+   reverse current. The sign-off corners never ran ss or tt at 70 C. The
+   first well of every stage now sits on its cathode P, and the second well
+   on the stage's input, one stage step (0.28 V at 1.4 V) below the cathode.
+   The worst eta is 95.6 % at ss and 70 C. On the extracted core the rect
+   bench reads 1.3877 V at typ (1.3882 V before), 1.4096 V at fast_hot
+   (1.4000 V) and 0.6009 V at slow_cold (0.6268 V), and the pump at ss and
+   70 C reaches 1.393 V. The delivered current at fast_hot rose from 3.19 to
+   15.0 uA, because the shallower wells leak less at 70 C. Stage 1's well
+   now lets 2.1 uA in from the substrate at fast_hot with the PNPs, in the
+   direction that the diode conducts.
 
 Extracted core too slow to simulate
    Magic extracts each of a diode's 150 fingers as its own device, and a short
@@ -50,18 +69,19 @@ Well junctions missing from the extraction
    Magic's IHP extraction holds no n-well to substrate capacitance, so about
    144 fF of well junction on each well node (the kit's ddnwpsub diode for the
    drawn 1552 um2 well) was not simulated on the extracted core. The rect
-   benches now add the kit's junction on each of the seven wells that sit on
+   benches now add the kit's junction on each of the nine wells that sit on
    a ladder node (``benches/wells.inc``, 1551.75 um2 and 157.68 um each); the
-   wells of stage 1 and of stage 2's second diode sit on VSS. The L-match was
-   fitted without them: with them the rect bench's source needs -6.64 dBm of
-   available power for the 350 mV peak at typ, against -8.10 dBm before, and
-   the match has not been fitted again. The other benches of the macro still
-   run the core without them.
+   well of stage 1's second diode sits on VSS. The L-match was fitted without
+   them: with them the rect bench's source needed -6.64 dBm of available
+   power for the 350 mV peak at typ, against -8.10 dBm before, and the match
+   has not been fitted again. The other benches of the macro still run the
+   core without them.
 
 Well on the cathode too weak at typ
    With every well on its cathode the typ output reached only 1.03 V. The
-   second diode of each stage first had its well on the stage's input node,
-   one stage step lower, and now on the output of the stage two below.
+   second diode of each stage then got its well on the stage's input node,
+   one stage step lower, later on the output of the stage two below, and is
+   now back on the stage's input (above).
 
 MIM plate size
    One cap_cmim plate may not exceed 5625 um2 (MIM.g), so each capacitor is a

@@ -5,8 +5,9 @@ The architecture plan was read before design work, and concrete cases were
 worked through it without simulation. A second reading of the
 plan and the specification added the cases R2-1 and R2-2. The first cut was
 then read as a design review (findings FC1 to FC12), the revised plan once
-more (PR1 to PR6), and the landed design once more (RV1 to RV7); those
-tables follow the first. Each finding below
+more (PR1 to PR6), the landed design once more (RV1 to RV7), and the
+quasi-diodes at both ends of the temperature range (QD1); those tables
+follow the first. Each finding below
 names the case that fails, how serious it is, what the design does about it,
 and the test or run that checks it. Where that test is not built yet, the
 table says so.
@@ -308,7 +309,9 @@ from the runs that ``doc/runs.rst`` records.
 
 The landed design (corners and mismatch closed, rect_core drawn and
 extracted, the model and the datasheet) was read once more as a design
-review, against a whole CI run on a clean clone (findings RV1 to RV7).
+review, against a whole CI run on a clean clone (findings RV1 to RV7). The
+quasi-diodes' wells were then run at each corner's process at 0 and 70 C
+(QD1).
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +382,7 @@ review, against a whole CI run on a clean clone (findings RV1 to RV7).
      - The C-only extraction holds no n-well to substrate junction on the
        pump wells.
      - minor
-     - The kit's ddnwpsub on each of the seven ladder wells as bench parts in
+     - The kit's ddnwpsub on each of the nine ladder wells as bench parts in
        the rect benches (``benches/wells.inc``), with the drawn area and
        perimeter, its sidewall charge written as area junctions.
      - Rows rect_out, rect_vdd and rect_out_250 on the extracted core. The
@@ -390,8 +393,14 @@ review, against a whole CI run on a clean clone (findings RV1 to RV7).
      - rect_out at slow_cold settles near 0.63 V and no design inside the
        kit's recommended MIM total reaches 1.2 V.
      - serious
-     - The locked row carries out_of_reach with the three designs' records
+     - The locked row carries out_of_reach with the four designs' records
        (``doc/attempts/rect_out``); main_slope carries out_of_reach with
-       three records of its own (``doc/attempts/main_slope``); both stay
+       four records of its own (``doc/attempts/main_slope``); both stay
        printed as unmet.
      - The release runs (``doc/runs.rst``, "Release run").
+   * - QD1
+     - At 70 C stage 1's first diode, well on its anode, reads 87.3 % eta;
+       second diodes with wells two stages down, 75.3 % at ss.
+     - serious
+     - First wells on their cathodes, second wells on the stage's input.
+     - Rows qd_eta, qd_eta_temps.

@@ -93,6 +93,117 @@ top_cpu). The CI run of commit d1746d4 before it took 1838 s of wall time and
 slow_cold gave no value (``doc/design_notes.rst``, "Release edge of a
 mismatch sample at slow_cold").
 
+Wells on the cathode and the stage's input
+------------------------------------------
+
+The runs that led to the present well ties, 2026-12-26. The sections after
+this one ran the earlier ties (stage 1's first well on VSS, the second wells
+on the output of the stage two below), unless they say otherwise.
+
+Quasi-diode eta, ``signoff sim signoff/skov_harvest.toml qd --corner
+typ,slow_cold,fast_hot`` and the same with ``--at temp=0,70`` (the row
+qd_eta_temps), schematic, with position 1 biased as the pump biases stage
+1's first diode (anode on VSS, cathode at -100 and +100 mV). Worst eta of
+the ten positions with the ladder at 1.2 and 1.4 V and at the corner's vdd,
+the worse of anode and cathode, with the bench of commit 2357739 before
+(13:10) and after the change (13:47):
+
+.. list-table::
+   :header-rows: 1
+
+   * - process, temperature
+     - earlier ties
+     - present ties
+   * - typ (tt, 27 C)
+     - 90.51 % (position 1)
+     - 97.34 %
+   * - slow_cold (ss, 0 C)
+     - 92.51 % (position 1)
+     - 98.15 %
+   * - fast_hot (ff, 70 C)
+     - 87.31 % (position 1)
+     - 95.66 %
+   * - tt, 0 C
+     - 92.30 % (position 1)
+     - 98.03 %
+   * - tt, 70 C
+     - 87.42 % (position 1; position 10 89.10 %)
+     - 95.79 %
+   * - ss, 70 C, slow_cold's passives
+     - 75.27 % (position 10)
+     - 95.56 %
+   * - ff, 0 C, fast_hot's passives
+     - 92.15 % (position 1)
+     - 97.91 %
+
+The largest substrate current of one diode at rest fell from 5.69 uA to
+62 nA at ff and 70 C, and from 4.38 uA to 48 nA at ss and 70 C.
+
+Rectifier on the extracted core with the present ties and the kit's
+junctions on the nine ladder wells, ``signoff sim
+signoff/skov_harvest.toml rect --corner typ,slow_cold,fast_hot -j 3``,
+between 13:20 and 13:24, 160 points a cycle, one pass each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vout
+     - current delivered
+     - RF peak
+     - available source power
+     - drift
+     - earlier ties
+   * - typ
+     - 1.3877 V
+     - 1.149 uA
+     - 347.99 mV
+     - -7.43 dBm
+     - +0.162 mV/us
+     - 1.3882 V, -6.64 dBm
+   * - slow_cold
+     - 0.6009 V
+     - 1.000 uA
+     - 348.48 mV
+     - -7.99 dBm
+     - +0.260 mV/us
+     - 0.6268 V, -6.96 dBm
+   * - fast_hot
+     - 1.4096 V
+     - 15.04 uA
+     - 348.22 mV
+     - -6.35 dBm
+     - -0.003 mV/us
+     - 1.4000 V, -4.48 dBm
+
+The same bench at 320 points a cycle (``--at points=320``, as ``make
+run-rect-halving``), between 13:27 and 13:32: 1.3879 V at typ, 0.5979 V at
+slow_cold and 1.4096 V at fast_hot, so halving the step moved vout by
++0.2, -3.0 and 0.0 mV. At ss and 70 C with slow_cold's passives
+(``--corner slow_cold --at temp=70``), between 13:27 and 13:30, the pump
+reaches 1.3929 V and delivers 1.38 uA into the load and the bench shunt.
+
+``make run-pnp``, between 13:27 and 13:33, schematic with the kit's pnpMPA
+under every p+ region of the pump: rect at fast_hot reads 1.4045 V with
+7.62 uA delivered, and the substrate currents of stages 1 to 5 are -2.10,
+0.12, 0.12, 0.12 and 0.12 uA; stage 1's well, which dips below VSS, takes
+2.1 uA from the substrate. iq at fast_hot and 1.4 V reads 1.043 uA into
+STORE with RF off and a hold-up time of 327 us (6.29 uA and 196 us on the
+earlier ties). The target exits with an error, because signoff sim judges
+the quiescent row's 250 nA at fast_hot too.
+
+``signoff sim signoff/skov_harvest.toml top --corner slow_cold``, between
+13:27 and 13:40, beside the runs above: one release 27.55 us into the run
+(12.53 us on the earlier ties), v_gap 1.20 mV, and STORE's slope with the
+core on -0.416 mV/us (-0.183 mV/us).
+
+``signoff sim signoff/skov_harvest.toml model --corner
+typ,slow_cold,fast_hot -j 3``, between 13:43 and 13:46: model_agree reads
+0.59 % at typ, 6.56 % at slow_cold and 0.58 % at fast_hot (4.22, 50.89 and
+1.05 % on the earlier ties). At slow_cold the model gives -0.4061, 0.1064
+and 0.6398 V at 250, 300 and 350 mV against the held core's -0.4110, 0.1139
+and 0.6514 V.
+
 Whole runs of 2026-12-25
 ------------------------
 

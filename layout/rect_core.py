@@ -6,14 +6,13 @@ import klayout.db as db
 
 OUTPUT = globals().get("output", "build/gds/rect_core.gds")
 
-# Well net of each stage's two quasi-diodes: IN, P, OUT, WB (the output of the
-# stage two below) or VSS
+# Well net of each stage's two quasi-diodes: IN, P, OUT or VSS
 WELLS = [
-    ("VSS", "WB"),  # stage 1
-    ("P", "WB"),  # stage 2
-    ("P", "WB"),  # stage 3
-    ("P", "WB"),  # stage 4
-    ("P", "WB"),  # stage 5
+    ("P", "IN"),  # stage 1
+    ("P", "IN"),  # stage 2
+    ("P", "IN"),  # stage 3
+    ("P", "IN"),  # stage 4
+    ("P", "IN"),  # stage 5
 ]
 
 LAYERS = {
@@ -233,7 +232,7 @@ def make_stage(diode, places):
 
 def stage_nets(number):
     node = lambda index: "VSS" if index < 1 else ("OUT" if index == 5 else f"N{index}")
-    return {"IN": node(number - 1), "P": f"P{number}", "OUT": node(number), "WB": node(number - 2), "VSS": "VSS"}
+    return {"IN": node(number - 1), "P": f"P{number}", "OUT": node(number), "VSS": "VSS"}
 
 
 def draw_feed(top, geometry):

@@ -66,14 +66,11 @@ def sweep_deck(header, netlist):
              "Vbias 0 w 0",
              "* well on the cathode",
              "Vc_anode a c_a 0", "Vc_cathode c_k 0 0", "Xcathode c_a c_k c_k qdiode",
-             "* well on the anode",
-             "Va_anode a a_a 0", "Va_cathode a_k 0 0", "Xanode a_a a_k a_a qdiode",
              "* well below the cathode",
              "Vw_anode a w_a 0", "Vw_cathode w_k 0 0", "Vw_well w_w w 0", "Xwell w_a w_k w_w qdiode",
              ".control", "set wr_singlescale",
              "dc vdrive -0.6 0.4 0.01",
-             "wrdata sweep_cathode.txt i(vc_anode) i(vc_cathode)",
-             "wrdata sweep_anode.txt i(va_anode) i(va_cathode)"]
+             "wrdata sweep_cathode.txt i(vc_anode) i(vc_cathode)"]
     for index, bias in enumerate(BIAS_GRID):
         lines += [f"alter vbias dc={bias}", "dc vdrive -0.6 0.4 0.01",
                   f"wrdata sweep_well{index}.txt i(vw_anode) i(vw_cathode) i(vw_well)"]
@@ -81,7 +78,7 @@ def sweep_deck(header, netlist):
 
 
 # Well node of each ladder position, as a tap number (0 is VSS)
-POSITION_WELLS = (0, 0, 3, 0, 5, 2, 7, 4, 9, 6)
+POSITION_WELLS = (1, 0, 3, 2, 5, 4, 7, 6, 9, 8)
 IV_LEVELS = (1.2, 1.4)
 
 
@@ -120,9 +117,8 @@ def write_iv(folder):
 
 
 def fit_diode(folder, vt):
-    """Channel laws of the three well connections and the well junction."""
+    """Channel laws of the two well connections and the well junction."""
     cathode = read_table(Path(folder) / "sweep_cathode.txt", 2)
-    anode = read_table(Path(folder) / "sweep_anode.txt", 2)
     wells = [read_table(Path(folder) / f"sweep_well{index}.txt", 3) for index in range(len(BIAS_GRID))]
 
     # junction from the cathode current at zero drive, where the channel carries nothing
@@ -138,12 +134,6 @@ def fit_diode(folder, vt):
     v = cathode[:, 0]
     law, errors["cathode"] = fit.fit_channel(v, cathode[:, 1] - fit.junction(v, *js, vt), vt)
     parameters.update(zip(("lis_cathode", "c_cathode", "m_cathode"), law))
-
-    # well on the anode: the cathode current is channel less the cathode junction at -v
-    v = anode[:, 0]
-    # (fitted forward only: in reverse the cathode junction carries the current)
-    law, errors["anode"] = fit.fit_channel(v, anode[:, 2] + fit.junction(-v, *js, vt), vt, window=(0.0, 0.32))
-    parameters.update(zip(("lis_anode", "c_anode", "m_anode"), law))
 
     # well below the cathode: one law quadratic in the bias, fitted to every sweep
     family, errors["well"] = fit.fit_channel_family(
@@ -613,20 +603,17 @@ def cold_start(folder, parameters, wake_line, temp, peak=0.35):
 
 def fitted_eta(parameters, vt, levels=(1.2, 1.4), swing=0.1):
     """Worst eta of the fitted laws at the ten positions, the worse of anode and cathode."""
-    law = {kind: (parameters[f"lis_{kind}"], parameters[f"c_{kind}"], parameters[f"m_{kind}"])
-           for kind in ("cathode", "anode")}
+    law = (parameters["lis_cathode"], parameters["c_cathode"], parameters["m_cathode"])
     js = (parameters["js_diffusion"], parameters["js_recombination"])
     worst = 100.0
     for level in levels:
         for position in range(1, 11):
             currents = []
             for v in (swing, -swing):
-                if position == 1:
-                    anode = cathode = fit.channel(v, *law["anode"], vt) - fit.junction(-v, *js, vt)
-                elif position % 2:
-                    anode = cathode = fit.channel(v, *law["cathode"], vt) + fit.junction(v, *js, vt)
+                if position % 2:
+                    anode = cathode = fit.channel(v, *law, vt) + fit.junction(v, *js, vt)
                 else:
-                    bias = (0.2 if position == 2 else 0.4) * level
+                    bias = 0.2 * level
                     well = tuple(parameters[f"{name}0"] + parameters[f"{name}1"] * bias + parameters[f"{name}2"] * bias ** 2
                                  for name in ("lis_well", "c_well", "m_well"))
                     channel = fit.channel(v, *well, vt)

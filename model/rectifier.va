@@ -11,14 +11,10 @@ electrical peak, out, vss, p1, n1, p2, n2, p3, n3, p4, n4, p5;
 
 // Channel law of a quasi-diode, I = Is (F((v/m + c)/Vt) - F(c/Vt)),
 // F(x) = ln^2(1 + exp(x/2)) (EKV interpolation of weak and strong inversion).
-// Well on the cathode (stages 2 to 5, first diode), anode junction included
+// Well on the cathode (first diodes), anode junction included
 parameter real lis_cathode = -10.0;
 parameter real c_cathode = -0.3;
 parameter real m_cathode = 1.0 from (0:inf);
-// Well on the anode (stage 1, first diode: anode and well on VSS)
-parameter real lis_anode = -10.0;
-parameter real c_anode = -0.3;
-parameter real m_anode = 1.0 from (0:inf);
 // Well on a lower ladder node (second diodes), quadratic in the cathode-to-well bias
 parameter real lis_well0 = -10.0;
 parameter real lis_well1 = 0.0;
@@ -89,11 +85,11 @@ endfunction
 
 // Mean of a current over one RF cycle, v = vdc + a cos(theta), trapezoid rule
 // over half a cycle (the cosine is even). kind 0: well on the cathode,
-// 1: well on the anode, 2: well vb below the cathode (channel only),
-// 3: that diode's anode junction to its well.
+// 1: well vb below the cathode (channel only), 2: that diode's anode
+// junction to its well.
 analog function real mean_current;
-  input kind, vdc, a, vb, lis_c, c_c, m_c, lis_a, c_a, m_a, lis_w, c_w, m_w, js1, js2, vt;
-  real kind, vdc, a, vb, lis_c, c_c, m_c, lis_a, c_a, m_a, lis_w, c_w, m_w, js1, js2, vt;
+  input kind, vdc, a, vb, lis_c, c_c, m_c, lis_w, c_w, m_w, js1, js2, vt;
+  real kind, vdc, a, vb, lis_c, c_c, m_c, lis_w, c_w, m_w, js1, js2, vt;
   integer k;
   real v, weight, sum, current;
   begin
@@ -104,8 +100,6 @@ analog function real mean_current;
       if (kind == 0)
         current = channel(v, lis_c, c_c, m_c, vt) + junction(v, js1, js2, vt);
       else if (kind == 1)
-        current = channel(v, lis_a, c_a, m_a, vt) - junction(-v, js1, js2, vt);
-      else if (kind == 2)
         current = channel(v, lis_w, c_w, m_w, vt);
       else
         current = junction(v + vb, js1, js2, vt);
@@ -115,7 +109,7 @@ analog function real mean_current;
   end
 endfunction
 
-`define LAW lis_cathode, c_cathode, m_cathode, lis_anode, c_anode, m_anode
+`define LAW lis_cathode, c_cathode, m_cathode
 `define WELL_LAW(bias) lis_well0 + lis_well1 * (bias) + lis_well2 * (bias) * (bias), \
   c_well0 + c_well1 * (bias) + c_well2 * (bias) * (bias), \
   m_well0 + m_well1 * (bias) + m_well2 * (bias) * (bias)
@@ -128,29 +122,26 @@ endfunction
 // second diode of a stage, well on w_node below its cathode
 `define SECOND(p_node, k_node, w_node, alpha) \
   vb = V(k_node, w_node); \
-  I(p_node, k_node) <+ mean_current(2, V(p_node, k_node), alpha * V(peak, vss), vb, \
+  I(p_node, k_node) <+ mean_current(1, V(p_node, k_node), alpha * V(peak, vss), vb, \
     `LAW, `WELL_LAW(vb), js_diffusion, js_recombination, vt); \
-  I(p_node, w_node) <+ mean_current(3, V(p_node, k_node), alpha * V(peak, vss), vb, \
+  I(p_node, w_node) <+ mean_current(2, V(p_node, k_node), alpha * V(peak, vss), vb, \
     `LAW, `WELL_LAW(vb), js_diffusion, js_recombination, vt); \
   I(k_node, w_node) <+ junction(vb, js_diffusion, js_recombination, vt);
 
 analog begin
   vt = $vt;
 
-  // stage 1: first well on VSS with the anode
-  I(vss, p1) <+ mean_current(1, V(vss, p1), alpha1 * V(peak, vss), 0,
-    `LAW, 0, 0, 1, js_diffusion, js_recombination, vt);
+  // stages, each second well on the stage's input
+  `FIRST(vss, p1, alpha1)
   `SECOND(p1, n1, vss, alpha2)
-
-  // stages 2 to 5
   `FIRST(n1, p2, alpha3)
-  `SECOND(p2, n2, vss, alpha4)
+  `SECOND(p2, n2, n1, alpha4)
   `FIRST(n2, p3, alpha5)
-  `SECOND(p3, n3, n1, alpha6)
+  `SECOND(p3, n3, n2, alpha6)
   `FIRST(n3, p4, alpha7)
-  `SECOND(p4, n4, n2, alpha8)
+  `SECOND(p4, n4, n3, alpha8)
   `FIRST(n4, p5, alpha9)
-  `SECOND(p5, out, n3, alpha10)
+  `SECOND(p5, out, n4, alpha10)
 
   // ladder capacitance
   I(p1, vss) <+ ddt(cp * V(p1, vss));

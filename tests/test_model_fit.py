@@ -74,8 +74,7 @@ def test_a_well_that_no_junction_reaches_has_none():
 
 def synthetic_parameters(scale=1.0):
     parameters = {"js_diffusion": JUNCTION[0], "js_recombination": JUNCTION[1],
-                  "lis_cathode": LAW[0] + np.log(scale), "c_cathode": LAW[1], "m_cathode": LAW[2],
-                  "lis_anode": LAW[0], "c_anode": LAW[1], "m_anode": 1.3}
+                  "lis_cathode": LAW[0] + np.log(scale), "c_cathode": LAW[1], "m_cathode": LAW[2]}
     for name, value in (("lis_well", LAW[0]), ("c_well", LAW[1]), ("m_well", LAW[2])):
         parameters.update({f"{name}0": value, f"{name}1": 0.0, f"{name}2": 0.0})
     return parameters
@@ -88,9 +87,6 @@ def test_eta_of_an_ideal_exponential_is_known():
     forward = fit.channel(0.1, *LAW, VT)
     reverse = abs(fit.channel(-0.1, *LAW, VT))
     want = 100 * forward / (forward + reverse)
-    anode_forward = fit.channel(0.1, LAW[0], LAW[1], 1.3, VT)
-    anode_reverse = abs(fit.channel(-0.1, LAW[0], LAW[1], 1.3, VT))
-    want = min(want, 100 * anode_forward / (anode_forward + anode_reverse))
     assert bench.fitted_eta(parameters, VT) == pytest.approx(want, rel=1e-9)
 
 

@@ -6,8 +6,8 @@ Design
    VSS, because P1 swings below VSS, and four coupling and three hold plates
    of 7.5 pF a stage, 173950 um2 of MIM in 35 plates, under the kit's
    recommended total per chip (MIM.gR, 174800 um2). Drawn by
-   ``layout/rect_core.py`` and extracted (commit 4a5e0c3 and later). This
-   is the design in the macro.
+   ``layout/rect_core.py`` and extracted (commit 4a5e0c3 and later). Its
+   wells failed eta at 70 C, and the fourth design replaced it.
 
 Command
    Scratch decks on the extracted core (the extraction of ``make layout``):

@@ -123,7 +123,7 @@ first (as `make test`, about 35 minutes on 8 cores) and then both.
 carries the mean of its channel and well-junction currents over one cycle of
 the swing across it, and the ladder nodes are the model's nodes, with the
 capacitances of the extracted core. `model/fit.py` fits the channel law
-(EKV's interpolation of weak and strong inversion) for the three ways that a
+(EKV's interpolation of weak and strong inversion) for the two ways that a
 well is tied, and the junction law, from quasi-diode sweeps at the corner.
 The swing across each diode and the node capacitances come from AC runs of
 the extracted core. `model/detector.va` is the wake path as a comparator
@@ -230,11 +230,14 @@ for each size beside the device.
 Each quasi-diode is 1.5 mm wide at L = 0.3 um, where the halo leaves the
 lowest threshold at ss and 0 C, and its n-well is biased from the pump
 ladder. The first diode of a stage has its well on its cathode, which lowers
-its threshold while it conducts and leaves Vgs = Vbs = 0 in reverse; in
-stage 1 that well sits on VSS instead, because stage 1's cathode swings below
-VSS. The second diode has its well on the output of the stage two below (VSS
-for stages 1 and 2), a static forward bias that lowers its threshold further
-at the price of well and substrate current at fast_hot.
+its threshold while it conducts and leaves Vgs = Vbs = 0 in reverse. In
+stage 1 that cathode dips below VSS on each negative half-cycle, so the well
+takes current from the substrate there (2.1 uA at fast_hot with the kit's
+vertical PNPs, `make run-pnp`). The second diode has its well on the stage's
+input (VSS in stage 1), a static forward bias of one stage step that lowers
+its threshold further. A well on the output of the stage two below would
+forward-bias the cathode junction by 0.56 V at 1.4 V, and with its vertical
+PNP that junction cuts eta to 75 % at ss and 70 C (`doc/design_notes.rst`).
 
 ## Operation
 
