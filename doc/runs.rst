@@ -10,17 +10,16 @@ first cut's runs follow, kept for the record.
 Whole sign-off run in CI
 ------------------------
 
-``CI=true HOME= bash .ci/run`` on a clean clone of commit 95abd60,
-2026-12-26 between 03:19 and 03:54, extracted core with its fingers merged
-and its well junctions, schematic wake path: rect_core SIGNOFF OPEN (rect_out
-at slow_cold, 0.6268 V, out of reach and pending), skov_harvest SIGNOFF OPEN
-(rect_out at slow_cold; rect_vdd at slow_cold, -173.2 mV; model_agree at
-slow_cold, 50.89 %; main_slope at slow_cold, -0.1827 mV/us; all in
-``signoff/pending``), the planted faults caught (3 of 3 in skov_harvest, 1 of
-1 in rect_core), 2096 s of wall time and 8520 s (142 minutes) of CPU on 8
-cores, exit status 0. Two long rect runs at slow_cold (section "Long runs at
-slow_cold") shared the host, so ten runs stood on 8 cores. The figures are
-in the README's results table, in ``doc/datasheet.md`` and in
+``CI=true HOME= bash .ci/run`` on a clean clone of commit 987fc12,
+2026-12-26 between 14:00 and 14:24, on an otherwise idle host, extracted
+core with its fingers merged and its well junctions, schematic wake path:
+rect_core SIGNOFF OPEN (rect_out at slow_cold, 0.6009 V, out of reach and
+pending), skov_harvest SIGNOFF OPEN (rect_out at slow_cold; rect_vdd at
+slow_cold, -199.1 mV; model_agree at slow_cold, 6.56 %; main_slope at
+slow_cold, -0.416 mV/us; all in ``signoff/pending``), the planted faults
+caught (3 of 3 in skov_harvest, 1 of 1 in rect_core), 1414 s of wall time and
+5749 s (96 minutes) of CPU on 8 cores, exit status 0. The figures are in the
+README's results table, in ``doc/datasheet.md`` and in
 ``doc/datasheet_table.md``. No thr log of the 53 mentions gmin or source
 stepping, the transient fallback or 'timestep too small'.
 
@@ -36,62 +35,61 @@ Wall time of each run, one thread each, from its run folder's file times
      - fast_hot
      - plan's CPU table
    * - top
-     - 959 s
-     - 995 s
-     - 1077 s
+     - 733 s
+     - 850 s
+     - 822 s
      - 500 s
    * - rect (skov_harvest)
-     - 350 s
-     - 382 s
-     - 412 s
+     - 172 s
+     - 156 s
+     - 186 s
      - 250 s
    * - rect (rect_core)
-     - 218 s
-     - 233 s
-     - 267 s
+     - 156 s
+     - 146 s
+     - 173 s
      - 250 s
    * - rect_low
-     - 337 s
-     - 324 s
-     - 361 s
+     - 151 s
+     - 156 s
+     - 164 s
      - 250 s
    * - model
-     - 176 s
-     - 164 s
-     - 252 s
+     - 134 s
+     - 133 s
+     - 107 s
      - 250 s
    * - thr
-     - 48 s
-     - 42 s, and 45.6 s a mismatch sample (2282 s for 50)
-     - 41 s
+     - 20 s
+     - 19 s, and 20.3 s a mismatch sample on average, 29.6 s at most
+       (1016 s for 50)
+     - 26 s
      - 18 s a run
    * - iq
-     - 71 s
+     - 31 s
      - -
-     - 44 s
-     -
-   * - on
-     - 45 s
-     - 42 s
      - 38 s
-     -
-   * - ramp
-     - 43 s
+     - 30 s
+   * - on
      - 29 s
-     - 37 s
-     -
+     - 24 s
+     - 20 s
+     - 30 s
+   * - ramp
+     - 20 s
+     - 16 s
+     - 17 s
+     - 30 s
    * - refloop, qd
-     - 6 s, 1 s
-     - 6 s, 1 s
-     - 6 s, 1 s
+     - 3 s, 1 s
+     - 3 s, 1 s
+     - 2 s, 1 s
      -
 
-The whole run is above the 105 CPU minutes of the existing benches' share,
-and top passes 900 s at every corner (``signoff/pending``, ci_cpu and
-top_cpu). The CI run of commit d1746d4 before it took 1838 s of wall time and
-7875 s of CPU and stopped with status 2, because thr's mismatch sample 5 at
-slow_cold gave no value (``doc/design_notes.rst``, "Release edge of a
-mismatch sample at slow_cold").
+The whole run lies inside the plan's CPU total, and no run passes 900 s,
+but top, thr and iq pass their budgets per run (``signoff/pending``, ci_cpu
+and top_cpu). The CI run of commit 95abd60 on the earlier well ties took
+2096 s of wall time and 8520 s of CPU with two long rect runs beside it.
 
 Wells on the cathode and the stage's input
 ------------------------------------------
@@ -196,6 +194,11 @@ the quiescent row's 250 nA at fast_hot too.
 13:27 and 13:40, beside the runs above: one release 27.55 us into the run
 (12.53 us on the earlier ties), v_gap 1.20 mV, and STORE's slope with the
 core on -0.416 mV/us (-0.183 mV/us).
+
+``make run-top-cpu``, between 13:47 and 14:00, alone on the host: 717 s of
+CPU at typ, one release 5.30 us into the run, v_gap 0.58 mV and STORE's
+slope 2.64 mV/us with the core on (3.59 mV/us on the earlier ties). This run
+draws ``doc/top_typ.png``.
 
 ``signoff sim signoff/skov_harvest.toml model --corner
 typ,slow_cold,fast_hot -j 3``, between 13:43 and 13:46: model_agree reads

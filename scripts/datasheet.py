@@ -57,7 +57,7 @@ CURVES = (
     ("trim_codes.png", "Release level at 35 C against trim code, typ",
      "make run-trim-codes, 2026-12-25, schematic, first-cut wake path, whose divider has not changed since"),
     ("top_typ.png", "STORE, VLOAD and OUT through release, whole macro from RF at typ",
-     "signoff sim signoff/skov_harvest.toml top --corner typ, 2026-12-25, schematic wake path, extracted core"),
+     "signoff sim signoff/skov_harvest.toml top --corner typ, 2026-12-26, schematic wake path, extracted core"),
     ("rect_core_layout.png", "Layout of the rectifier core", "layout/rect_core.py, the drawn core"),
 )
 
@@ -402,8 +402,10 @@ def read_curve(path):
     check_range(path, "peak_mv", table["peak_mv"], 50, 1000, "millivolts expected")
     # The bench's load is an ideal 1 uA sink, so a pump that cannot feed 1 uA
     # even into 0 V reads below 0 V (down to -1.5 V at 150 mV peak, slow_cold).
+    # Above, ten ideal diodes give at most ten times the peak.
     for name in ("vout_model_v", "vout_core_v"):
-        check_range(path, name, table[name], -2.0, 2.0, "volts expected")
+        for peak, value in zip(table["peak_mv"], table[name]):
+            check_range(path, name, [value], -2.0, 10 * peak / 1000, f"volts expected at {peak:g} mV peak")
     for peak in CORE_PEAKS_MV:
         near = [core for mv, core in zip(table["peak_mv"], table["vout_core_v"]) if abs(mv - peak) < 0.5]
         if not near or near[0] is None:
@@ -459,8 +461,10 @@ def read_cold(path):
     table = read_table_csv(path, MODEL_FILES["cold.csv"])
     rising(path, "t_us", table["t_us"])
     check_range(path, "t_us", table["t_us"], 0, 1e6, "microseconds expected")
+    # STORE has no shunt in the model's cold start, and ten ideal diodes give
+    # at most ten times its 350 mV peak.
     for name in ("store_v", "vload_v"):
-        check_range(path, name, table[name], -0.1, 2.0, "volts expected")
+        check_range(path, name, table[name], -0.1, 3.5, "volts expected")
     return table
 
 

@@ -29,73 +29,76 @@ figure comes from its extracted netlist, with the kit's well junctions added
 on the pump wells. The wake path is simulated from its schematic, with the
 extracted core inside the macro. The table gives the figures of the whole
 sign-off run in CI of 2026-12-26 (`.ci/run` on a clean clone of commit
-95abd60, `doc/runs.rst`). Only `SIGNOFF PASS` is signed off: that run ended
+987fc12, `doc/runs.rst`). Only `SIGNOFF PASS` is signed off: that run ended
 `SIGNOFF OPEN` for both configurations, with the items below listed in
 `signoff/pending`. [doc/datasheet.md](doc/datasheet.md) is generated from the
 same run.
 
 | row | limit | view | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| rect_out | at least 1.2 V | extracted | 1.388 V | 0.627 V | 1.400 V | missed at slow_cold, out of reach (three designs recorded) |
-| rect_out_250 (stretch) | at least 1.2 V | extracted | 0.390 V | -0.432 V | 1.109 V | missed |
-| qd_eta | at least 90 % | schematic | 96.2 % | 97.0 % | 92.5 % | met |
+| rect_out | at least 1.2 V | extracted | 1.388 V | 0.601 V | 1.410 V | missed at slow_cold, out of reach (four designs recorded) |
+| rect_out_250 (stretch) | at least 1.2 V | extracted | 0.369 V | -0.398 V | 1.262 V | missed at typ and slow_cold |
+| qd_eta | at least 90 % | schematic | 97.3 % | 98.1 % | 95.7 % | met |
 | release | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
 | release_mismatch, 50 samples | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.001 V | | met |
 | hysteresis | 80 to 220 mV | schematic wake path, extracted core | 164 mV | 178 mV | 162 mV | met |
 | hysteresis_mismatch, 50 samples | 80 to 220 mV | schematic wake path, extracted core | | 166 to 189 mV | | met |
-| quiescent | at most 250 nA | schematic wake path, extracted core | 176.5 nA | | | met |
+| quiescent | at most 250 nA | schematic wake path, extracted core | 140.4 nA | | | met |
 | load_off | at most 0.1 V | schematic wake path, extracted core | 0.04 mV | 0.05 mV | 0.06 mV | met |
 | ref_startup | at most 0.8 V | schematic wake path, extracted core | 0.541 V | 0.745 V | 0.578 V | met |
 | ref_loop | at most 0.8 | schematic | 0.344 | 0.346 | 0.313 | met |
 | load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.08 mV | 0.50 mV | met |
 | main | one release | schematic wake path, extracted core | 1 | 1 | 1 | met |
-| main_typ | at most 50 mV | schematic wake path, extracted core | 0.60 mV | | | met |
-| model_agree | at most 5 % | model against extracted | 4.22 % | 50.9 % | 1.05 % | missed at slow_cold |
-| model_cold_start (stretch) | printed | model | 86.5 us | 952 us | 13.1 us | printed |
-| model_eta (own) | at least 90 % | model | 95.1 % | | | met |
-| iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 3916 nA | missed |
-| main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 3.59 | -0.18 | 16.0 | missed at slow_cold, out of reach (three records) |
-| rect_vdd (own) | at least -10 mV | extracted | +188 mV | -173 mV | +0.04 mV | missed at slow_cold, out of reach (follows rect_out) |
+| main_typ | at most 50 mV | schematic wake path, extracted core | 0.58 mV | | | met |
+| model_agree | at most 5 % | model against extracted | 0.59 % | 6.56 % | 0.58 % | missed at slow_cold |
+| model_cold_start (stretch) | printed | model | 102 us | 1217 us | 15.0 us | printed |
+| iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 607 nA | met |
+| qd_eta_temps (own) | at least 90 % at 0 and 70 C | schematic | 95.8 % | 95.6 % | 95.7 % | met |
+| model_eta (own) | at least 90 % | model | 97.3 % | | | met |
+| main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 2.64 | -0.42 | 18.3 | missed at slow_cold, out of reach (four records) |
+| rect_vdd (own) | at least -10 mV | extracted | +188 mV | -199 mV | +9.6 mV | missed at slow_cold, out of reach (follows rect_out) |
 | ramp_out (own) | at most 0.1 V | schematic wake path, extracted core | 38 mV | 52 mV | 45 mV | met |
 
-The pump misses 1.2 V into 1 uA at slow_cold: it settles at 0.627 V there,
-below the release level, so the whole macro's STORE falls at 0.18 mV/us with
+qd_eta_temps runs each corner's process and passives at 0 and 70 C; its
+columns give the worse of the two temperatures.
+
+The pump misses 1.2 V into 1 uA at slow_cold: it settles at 0.601 V there,
+below the release level, so the whole macro's STORE falls at 0.42 mV/us with
 the core on (main_slope), toward the disconnect level. No design inside the
-kit's recommended MIM total reaches 1.2 V at ss and 0 C; the three designs
+kit's recommended MIM total reaches 1.2 V at ss and 0 C; the four designs
 tried are recorded in `doc/attempts/rect_out/`, and the locked limits hold
-the row out of reach. At 250 mV the pump reaches 0.39 V at typ and cannot
-feed 1 uA at all at slow_cold.
+the row out of reach. At ss and 70 C with slow_cold's passives the pump
+reaches 1.393 V (a recorded run, extracted). At 250 mV the pump reaches
+0.37 V at typ and cannot feed 1 uA at all at slow_cold.
 
 The rect benches settle the ladder at 9.15 and then 91.5 MHz, calibrate the
 source and run one pass of 2 us at 915 MHz, and print a figure only from a
 pass in which every diode conducted and STORE drifted by less than 1 mV/us.
-Halving their step of 160 points a cycle moved the output by 0.6 mV at typ,
-0.2 mV at fast_hot and 4.4 mV at slow_cold (recorded runs, extracted), where
-the plan allows 2 mV, and a second halving moved slow_cold by 6.1 mV more, so
-that item stays open at slow_cold. At typ and
+Halving their step of 160 points a cycle moved the output by 0.2 mV at typ,
+0.0 mV at fast_hot and 3.0 mV at slow_cold (recorded runs, extracted), where
+the plan allows 2 mV, so that item stays open at slow_cold. At typ and
 fast_hot the output sits on the knee of the 1.4 V bench shunt.
 
 Available source power for 350 mV peak at the pump input, from the rect
-bench of the same run: -6.64 dBm at typ, -6.96 dBm at slow_cold and
--4.48 dBm at fast_hot. The L-match loses 11.5 dB, because the pump's input
-is 0.063 - j18.3 ohm at typ (extracted, `make match`, without the well
-junctions, which the match has not been fitted to) and the inductor's Q is
-30. With RF off at fast_hot and 1.4 V the pump leaks 3.9 uA back from STORE,
-so the 1 nF store carries the 1 uA core for 237 us (368 us at typ) after the
-feed stops (iq bench, same run).
+bench of the same run: -7.43 dBm at typ, -7.99 dBm at slow_cold and
+-6.35 dBm at fast_hot. The L-match loses 11.5 dB, because the pump's input
+is 0.063 - j18.3 ohm at typ (extracted, `make match`, on the earlier well
+ties and without the well junctions, which the match has not been fitted to)
+and the inductor's Q is 30. With RF off at fast_hot and 1.4 V the pump leaks
+0.61 uA back from STORE, so the 1 nF store carries the 1 uA core for 383 us
+(370 us at typ) after the feed stops (iq bench, same run).
 
-CI's whole run took 2096 s of wall time and 8520 s (142 minutes) of CPU on
-8 cores, above the 105 CPU minutes that the plan's table gives the existing
-benches; top takes about 1000 s a corner (`signoff/pending`, ci_cpu and
-top_cpu).
+CI's whole run took 1414 s of wall time and 5749 s (96 minutes) of CPU on
+8 cores, on an otherwise idle host. top took 733 to 850 s a corner against
+the plan's 500 s (`signoff/pending`, ci_cpu and top_cpu).
 
 ![STORE, VLOAD and OUT through release](doc/top_typ.png)
 
-The whole macro from RF at typ (extracted core, `signoff sim
-signoff/skov_harvest.toml top --corner typ`, 2026-12-25): STORE starts 5 mV
-below its static release level, the comparator releases after 3.8 us,
-charge sharing into the 100 pF load drops STORE by 90 mV, and VLOAD follows
-STORE within 1 mV while the pump recharges both at 3.5 mV/us.
+The whole macro from RF at typ (extracted core, `make run-top-cpu`,
+2026-12-26): STORE starts 5 mV below its static release level, the
+comparator releases after 5.3 us, charge sharing into the 100 pF load drops
+STORE by 85 mV, and VLOAD follows STORE within 1 mV while the pump recharges
+both at 2.6 mV/us.
 
 ![Release level against trim code](doc/trim_codes.png)
 
@@ -134,26 +137,29 @@ this at each corner, compares the model with the extracted core at 250, 300
 and 350 mV peak, and prints the model's cold-start time into 1 nF at 350 mV
 peak. The held core settles at 9.15 and 91.5 MHz and then at 915 MHz, and its
 current is the integral of the written waveform. In the CI run of 2026-12-26
-the model agreed with the extracted core within 4.2 % at typ and 1.05 % at
-fast_hot. At slow_cold the pump cannot feed 1 uA at 250 and 300 mV even into
-0 V; the model is within 20 to 28 mV of the core at each level there, but at
-300 mV the core's output is 50 mV, so the relative error reads 50.9 % and
-model_agree stays open (`doc/runs.rst`, "Model bench").
+the model agreed with the extracted core within 0.59 % at typ and 0.58 % at
+fast_hot. At slow_cold the pump cannot feed 1 uA at 250 mV even into 0 V;
+the model is within 5 to 12 mV of the core at each level there, but at
+300 mV the core's output is 0.114 V, so the relative error reads 6.56 % and
+model_agree stays open (`doc/runs.rst`, "Wells on the cathode and the
+stage's input").
 
 ![Rectifier output against RF peak, model and extracted core](doc/rect_model.png)
 
 Rectifier output into 1 uA against RF peak at the pump input, the model's
 line and the extracted core's points at 250, 300 and 350 mV (model bench of
-the CI run of 2026-12-26, commit 95abd60). The bench's load is an ideal
+the CI run of 2026-12-26, commit 987fc12). The bench's load is an ideal
 1 uA sink, so below 0 V the pump cannot feed 1 uA even into 0 V.
 
 ![Cold start into 1 nF at 350 mV peak, model](doc/cold_start.png)
 
 The model's cold start from 0 V into 1 nF at 350 mV peak (same run): the
-wake path releases after 86 us at typ and 13 us at fast_hot. At slow_cold it
-releases after 952 us, the 1 uA core then pulls STORE down to the disconnect
+wake path releases after 102 us at typ and 15 us at fast_hot. At slow_cold it
+releases after 1217 us, the 1 uA core then pulls STORE down to the disconnect
 level, and the rail cycles on and off, because the pump cannot carry the
-core there.
+core there. At fast_hot the model's STORE settles at 2.08 V, above the
+specified 0 to 1.4 V: the macro has no over-voltage shunt yet, so the tag
+must keep STORE within its range.
 
 ## Layout
 
@@ -165,7 +171,7 @@ n-wells inside n+ strap rings and p+ guard rings, a column of four coupling
 plates and one of three hold plates above them, and five TopMetal2 branches
 of equal length (346 um) that feed RF to the stages. `make layout` writes
 build/gds/rect_core.gds and its extraction; no GDS is committed. signoff's
-figures from the whole run: 327757 um2 of area and 3487 fF of wiring
+figures from the whole run: 327757 um2 of area and 3398 fF of wiring
 capacitance. The 35 plates hold 173950 um2 of MIM, under the kit's
 recommended total per chip of 174800 um2 (MIM.gR), which leaves almost none
 for the rest of the tag.
@@ -195,11 +201,8 @@ make test    # unit tests, then signoff run on every configuration (what CI runs
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
 the open items, its wall time and its CPU time. The run of 2026-12-26 on a
-clean clone of commit 95abd60 (`doc/runs.rst`) took 2096 s of wall time and
-8520 s (142 minutes) of CPU on 8 cores, with two long rect runs beside it;
-the CI run of commit d1746d4 before it took 1838 s and
-7875 s. Both are above the 105 CPU minutes that the plan gives the existing
-benches (`signoff/pending`, ci_cpu).
+clean clone of commit 987fc12 (`doc/runs.rst`) took 1414 s of wall time and
+5749 s (96 minutes) of CPU on 8 cores of an otherwise idle host.
 
 ## Ports
 
@@ -276,7 +279,7 @@ signoff sim signoff/skov_harvest.toml thr --corner typ
 
 | bench | what it runs |
 |---|---|
-| qd | DC at +-100 mV across each of the ten diode positions, ladder at 1.2 and 1.4 V as in the pump, with the kit's vertical PNP under each p+ region; eta from the worse of anode and cathode, well and substrate currents printed |
+| qd | DC at +-100 mV across each of the ten diode positions, ladder at 1.2 and 1.4 V as in the pump and stage 1's first diode with its anode on VSS, with the kit's vertical PNP under each p+ region; eta from the worse of anode and cathode, well and substrate currents printed |
 | rect, rect_low | source, L-match and extracted core into 1 uA and the 1.4 V bench shunt at 350 and 250 mV peak, 160 points a cycle, in passes from a settled ladder; the source's loop holds the pump input's fundamental |
 | thr | trim search at 35 C, then STORE 0.6 to 1.3 to 0.6 V at 1 mV/us |
 | iq | trim, then the released macro at the corner's STORE with the core idle and RF off, then the hold-up time once the feed stops |
@@ -287,8 +290,8 @@ signoff sim signoff/skov_harvest.toml thr --corner typ
 | model | quasi-diode sweeps, the fit, the wake-path sweep and the Verilog-A model, then the extracted core held at the model's output at 250, 300 and 350 mV peak; prints model.err_pct, model.eta_pct and model.t_cold_us |
 | model_fit | the model's quasi-diode sweeps and fit alone, with no extracted core; prints the fitted laws' eta |
 
-The rows `iq_hot`, `main_slope`, `ramp_out` and `model_eta` are the
-project's own (`signoff/skov_harvest.toml`), as are the planted faults: a
+The rows `iq_hot`, `qd_eta_temps`, `main_slope`, `rect_vdd`, `ramp_out` and
+`model_eta` are the project's own (`signoff/skov_harvest.toml`), as are the planted faults: a
 quasi-diode's well on its anode (fails qd_eta, and model_eta on the fitted
 laws of model_fit, a bench without the extracted core, which no longer
 matches a patched schematic), the comparator's READY hold dropped (fails ramp_out), and one
