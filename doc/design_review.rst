@@ -6,8 +6,8 @@ worked through it without simulation. A second reading of the
 plan and the specification added the cases R2-1 and R2-2. The first cut was
 then read as a design review (findings FC1 to FC12), the revised plan once
 more (PR1 to PR6), the landed design once more (RV1 to RV7), and the
-quasi-diodes at both ends of the temperature range (QD1); those tables
-follow the first. Each finding below
+quasi-diodes at both ends of the temperature range and the release fed
+from RF (QD1, RL1); those tables follow the first. Each finding below
 names the case that fails, how serious it is, what the design does about it,
 and the test or run that checks it. Where that test is not built yet, the
 table says so.
@@ -311,7 +311,7 @@ The landed design (corners and mismatch closed, rect_core drawn and
 extracted, the model and the datasheet) was read once more as a design
 review, against a whole CI run on a clean clone (findings RV1 to RV7). The
 quasi-diodes' wells were then run at each corner's process at 0 and 70 C
-(QD1).
+(QD1), and the release level fed from RF (RL1).
 
 .. list-table::
    :header-rows: 1
@@ -404,3 +404,10 @@ quasi-diodes' wells were then run at each corner's process at 0 and 70 C
      - serious
      - First wells on their cathodes, second wells on the stage's input.
      - Rows qd_eta, qd_eta_temps.
+   * - RL1
+     - The documents gave the release level without its ramp; fed from RF
+       at fast_hot, the macro releases at 1.168 V.
+     - minor
+     - Release rows name the 1 mV/us ramp; README's Operation gives the RF
+       case.
+     - Recorded run from STORE = 0.

@@ -207,6 +207,21 @@ typ,slow_cold,fast_hot -j 3``, between 13:43 and 13:46: model_agree reads
 and 0.6398 V at 250, 300 and 350 mV against the held core's -0.4110, 0.1139
 and 0.6514 V.
 
+Release fed from RF from STORE = 0
+----------------------------------
+
+A scratch copy of the top bench (not committed) that starts the approach at
+91.5 MHz from STORE = 0 instead of 5 mV below the static release level, and
+prints STORE where OUT rises, ``signoff sim signoff/skov_harvest.toml top
+--corner typ,slow_cold,fast_hot -j 3`` on that copy, 2026-12-26 between
+14:32 and 14:42, extracted core with the present well ties, schematic wake
+path, RF at 350 mV peak at the pump input, 1 nF on STORE, the corner's
+trimmed code. At fast_hot the macro released 18.8 us after STORE = 0 with
+STORE at 1.168 V, above the 1.12 V limit, against 1.059 V on thr's 1 mV/us
+ramp and a static level of 1.049 V. At typ and slow_cold the pump did not
+bring STORE to release within the approach's 100 us limit, so those corners
+have no figure from this run.
+
 Whole runs of 2026-12-25
 ------------------------
 

@@ -41,6 +41,9 @@ MODEL_FILES = {
 }
 MODEL_FIGURES = ("eta_pct", "err_pct", "t_cold_us")
 CORE_PEAKS_MV = (250, 300, 350)
+# Conditions of a bench's figures that a row's name does not give: thr takes
+# the release level on a ramp, and a faster rise releases higher.
+BENCH_CONDITIONS = {"thr": "on a 1 mV/us ramp"}
 ETA_SWING_V = 0.1
 POSITIONS = 10
 
@@ -65,7 +68,7 @@ INTRO = (
     "SKOV-HARVEST is the RF energy-harvesting front end of a batteryless 915 MHz sensor tag on IHP SG13G2. "
     "A five-stage Dickson pump of PMOS quasi-diodes, each in its own n-well biased from the pump ladder, "
     "rectifies 350 mV peak at the pump input into the storage node STORE, which must hold at least 1.2 V "
-    "at 1 uA. A nanoamp wake-up path with a trimmed release level of 1.00 V keeps the sensor core's rail "
+    "at 1 uA. A nanoamp wake-up path with a trimmed release level of 1.00 V on a 1 mV/us ramp keeps the sensor core's rail "
     "VLOAD off until STORE can carry it, and then switches it on through an hv PMOS header. The macro has "
     "one supply, STORE, and no clocked logic. The 50 ohm source reaches the pump through an off-chip "
     "L-match whose inductor has a Q of 30.")
@@ -538,6 +541,12 @@ def status_text(row, statuses, measured=True):
     return "not measured" + "".join(part for part in (", pending", " (stretch)") if part in verdict)
 
 
+def row_label(row):
+    """The row's name, with the condition of its bench where the name lacks one."""
+    condition = BENCH_CONDITIONS.get(row["figure"].split(".")[0])
+    return row["name"] + (f" ({condition})" if condition else "") + (" (own)" if row.get("own") else "")
+
+
 def table(rows, values, statuses=None, corners=CORNERS):
     lines = ["| Row | Limit | Unit | View | " + " | ".join(corners) + " | Worst | Status |",
              "|---|---|---|---|" + "---|" * len(corners) + "---|---|"]
@@ -559,7 +568,7 @@ def table(rows, values, statuses=None, corners=CORNERS):
         else:
             worst_text = "-"
             status = status_text(row, statuses, measured=False) if statuses is not None else "not measured"
-        name = row["name"] + (" (own)" if row.get("own") else "")
+        name = row_label(row)
         view_text = "mixed" if mixed else "".join(views) or "-"
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {view_text} | "
                      + " | ".join(cells) + f" | {worst_text} | {status} |")

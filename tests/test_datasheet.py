@@ -125,7 +125,7 @@ def test_a_corner_outside_the_row_is_a_dash_and_a_missing_one_not_measured():
     assert "| 150 | - | - |" in line
     values = {"release": [("typ", 1.0, "schematic"), ("fast_hot", 1.05, "schematic")]}
     assert "| 1 | not measured | 1.05 | no figure at slow_cold | met |" in row_line(
-        datasheet.table([RELEASE], values, PASSED), "release")
+        datasheet.table([RELEASE], values, PASSED), "release (on a 1 mV/us ramp)")
 
 
 def test_a_printed_row_has_no_worst():
@@ -159,16 +159,25 @@ def test_the_fitted_laws_name_the_model():
 def test_a_row_of_one_view_shows_it_once():
     print("row whose figures are all extracted")
     values = {"release": [("typ", 1.0, "layout"), ("slow_cold", 0.95, "layout")]}
-    line = row_line(datasheet.table([RELEASE], values, PASSED), "release")
+    line = row_line(datasheet.table([RELEASE], values, PASSED), "release (on a 1 mV/us ramp)")
     assert "| extracted | 1 | 0.95 |" in line
     assert "schematic" not in line
+
+
+def test_the_thr_rows_name_their_ramp_and_no_other_row_does():
+    print("release and hysteresis from thr, quiescent from iq")
+    hysteresis = {"name": "hysteresis", "figure": "thr.v_hyst", "min": 0.08, "max": 0.22, "unit": "V", "own": True}
+    text = datasheet.table([RELEASE, hysteresis, CURRENT], {}, None)
+    assert "| release (on a 1 mV/us ramp) |" in text
+    assert "| hysteresis (on a 1 mV/us ramp) (own) |" in text
+    assert "| quiescent |" in text
 
 
 def test_mixed_views_are_shown_in_each_cell():
     print("row with extracted and schematic figures")
     values = datasheet.read_values(CASES / "mixed_views.csv")
     text = datasheet.table([RELEASE, CURRENT], values, PASSED)
-    release = row_line(text, "release")
+    release = row_line(text, "release (on a 1 mV/us ramp)")
     assert "| mixed | 1 (extracted) | 0.95 (schematic wake path, extracted core) | 1.05 (extracted) |" in release
     assert "| 0.95 at slow_cold (schematic wake path, extracted core) | met |" in release
     assert "| schematic wake path, extracted core | 153.6 |" in row_line(text, "quiescent")

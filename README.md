@@ -39,10 +39,10 @@ same run.
 | rect_out | at least 1.2 V | extracted | 1.388 V | 0.601 V | 1.410 V | missed at slow_cold, out of reach (four designs recorded) |
 | rect_out_250 (stretch) | at least 1.2 V | extracted | 0.369 V | -0.398 V | 1.262 V | missed at typ and slow_cold |
 | qd_eta | at least 90 % | schematic | 97.3 % | 98.1 % | 95.7 % | met |
-| release | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
-| release_mismatch, 50 samples | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.001 V | | met |
-| hysteresis | 80 to 220 mV | schematic wake path, extracted core | 164 mV | 178 mV | 162 mV | met |
-| hysteresis_mismatch, 50 samples | 80 to 220 mV | schematic wake path, extracted core | | 166 to 189 mV | | met |
+| release (1 mV/us ramp) | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
+| release_mismatch, 50 samples (1 mV/us ramp) | 0.88 to 1.12 V | schematic wake path, extracted core | | 0.975 to 1.001 V | | met |
+| hysteresis (1 mV/us ramp) | 80 to 220 mV | schematic wake path, extracted core | 164 mV | 178 mV | 162 mV | met |
+| hysteresis_mismatch, 50 samples (1 mV/us ramp) | 80 to 220 mV | schematic wake path, extracted core | | 166 to 189 mV | | met |
 | quiescent | at most 250 nA | schematic wake path, extracted core | 140.4 nA | | | met |
 | load_off | at most 0.1 V | schematic wake path, extracted core | 0.04 mV | 0.05 mV | 0.06 mV | met |
 | ref_startup | at most 0.8 V | schematic wake path, extracted core | 0.541 V | 0.745 V | 0.578 V | met |
@@ -258,6 +258,11 @@ The release level is set per part with the four trim straps, which add equal
 steps of about 23 mV at the release level. The code is found at 35 C by the
 benches' trim search (`benches/ctl/trim.ctl`), which keeps the code whose
 release on a 1 mV/us ramp lies nearest to 1.00 V.
+
+The release level is measured on a 1 mV/us ramp. On a faster rise the
+divider and the comparator lag, so the release is higher. Fed from RF at
+350 mV peak into 1 nF at fast_hot, the macro releases above 1.12 V (at
+1.168 V, 18.8 us after STORE = 0, a recorded run in `doc/runs.rst`).
 
 The macro has no logic. The trim pins are static straps that short resistor
 segments directly, and the comparator's hold and the load switch's

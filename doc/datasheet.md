@@ -2,7 +2,7 @@
 
 # SKOV-HARVEST datasheet
 
-SKOV-HARVEST is the RF energy-harvesting front end of a batteryless 915 MHz sensor tag on IHP SG13G2. A five-stage Dickson pump of PMOS quasi-diodes, each in its own n-well biased from the pump ladder, rectifies 350 mV peak at the pump input into the storage node STORE, which must hold at least 1.2 V at 1 uA. A nanoamp wake-up path with a trimmed release level of 1.00 V keeps the sensor core's rail VLOAD off until STORE can carry it, and then switches it on through an hv PMOS header. The macro has one supply, STORE, and no clocked logic. The 50 ohm source reaches the pump through an off-chip L-match whose inductor has a Q of 30.
+SKOV-HARVEST is the RF energy-harvesting front end of a batteryless 915 MHz sensor tag on IHP SG13G2. A five-stage Dickson pump of PMOS quasi-diodes, each in its own n-well biased from the pump ladder, rectifies 350 mV peak at the pump input into the storage node STORE, which must hold at least 1.2 V at 1 uA. A nanoamp wake-up path with a trimmed release level of 1.00 V on a 1 mV/us ramp keeps the sensor core's rail VLOAD off until STORE can carry it, and then switches it on through an hv PMOS header. The macro has one supply, STORE, and no clocked logic. The 50 ohm source reaches the pump through an off-chip L-match whose inductor has a Q of 30.
 
 Every figure below comes from the CI run of 2026-12-26, commit 987fc12 unless its line names another source, and each says whether it is from the schematic, the extracted layout or the model.
 
@@ -25,10 +25,10 @@ Figures are from the extracted layout (3 rows), the model (1 row), the model aga
 | rect_out | at least 1.2 | V | extracted | 1.388 | 0.6009 | 1.41 | 0.6009 at slow_cold | missed, pending |
 | rect_out_250 | at least 1.2 | V | extracted | 0.3691 | -0.3978 | 1.262 | -0.3978 at slow_cold | missed (stretch) |
 | qd_eta | at least 90 | % | schematic | 97.34 to 97.35 (4 values) | 98.15 to 98.23 (11 values) | 95.66 to 95.81 (4 values) | 95.66 at fast_hot | met |
-| release | at least 0.88, at most 1.12 | V | schematic wake path, extracted core | 1 | 0.9873 | 1.059 | 1.059 at fast_hot | met |
-| release_mismatch | at least 0.88, at most 1.12 | V | schematic wake path, extracted core | - | 0.9748 to 1.001 (50 samples) | - | 0.9748 at slow_cold sample 29 | met |
-| hysteresis | at least 0.08, at most 0.22 | V | schematic wake path, extracted core | 0.1643 | 0.1775 | 0.1625 | 0.1775 at slow_cold | met |
-| hysteresis_mismatch | at least 0.08, at most 0.22 | V | schematic wake path, extracted core | - | 0.1665 to 0.1886 (50 samples) | - | 0.1886 at slow_cold sample 23 | met |
+| release (on a 1 mV/us ramp) | at least 0.88, at most 1.12 | V | schematic wake path, extracted core | 1 | 0.9873 | 1.059 | 1.059 at fast_hot | met |
+| release_mismatch (on a 1 mV/us ramp) | at least 0.88, at most 1.12 | V | schematic wake path, extracted core | - | 0.9748 to 1.001 (50 samples) | - | 0.9748 at slow_cold sample 29 | met |
+| hysteresis (on a 1 mV/us ramp) | at least 0.08, at most 0.22 | V | schematic wake path, extracted core | 0.1643 | 0.1775 | 0.1625 | 0.1775 at slow_cold | met |
+| hysteresis_mismatch (on a 1 mV/us ramp) | at least 0.08, at most 0.22 | V | schematic wake path, extracted core | - | 0.1665 to 0.1886 (50 samples) | - | 0.1886 at slow_cold sample 23 | met |
 | quiescent | at most 250 | nA | schematic wake path, extracted core | 140.4 | - | - | 140.4 at typ | met |
 | load_off | at most 0.1 | V | schematic wake path, extracted core | 3.563e-05 | 4.626e-05 | 6.36e-05 | 6.36e-05 at fast_hot | met |
 | ref_startup | at most 0.8 | V | schematic wake path, extracted core | 0.5411 | 0.7451 | 0.578 | 0.7451 at slow_cold | met |
