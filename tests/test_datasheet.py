@@ -355,47 +355,40 @@ def test_a_unit_slip_in_a_model_file_fails(tmp_path, name, column, factor, reade
         getattr(datasheet, reader)(target)
 
 
+def model_file_with(tmp_path, name, line, value):
+    """A copy of a synthetic model file with the second field of one line set to value."""
+    lines = (RUN / SPEC / "model" / "typ" / name).read_text().splitlines()
+    fields = lines[line].split(",")
+    fields[1] = value
+    lines[line] = ",".join(fields)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def test_a_curve_below_0_v_is_read(tmp_path):
     print("model curve at slow_cold, where 1 uA pulls the output to -1.50 V at 150 mV")
-    path = tmp_path / "curve.csv"
-    text = (RUN / SPEC / "model" / "typ" / "curve.csv").read_text().splitlines()
-    fields = text[1].split(",")
-    fields[1] = "-1.49651"
-    path.write_text("\n".join([text[0], ",".join(fields)] + text[2:]) + "\n")
-    curve = datasheet.read_curve(path)
+    curve = datasheet.read_curve(model_file_with(tmp_path, "curve.csv", 1, "-1.49651"))
     assert curve["vout_model_v"][0] == pytest.approx(-1.49651)
 
 
 def test_a_curve_above_2_v_is_read(tmp_path):
     print("model curve at fast_hot, 2.46 V at 400 mV peak into 1 uA")
-    path = tmp_path / "curve.csv"
-    text = (RUN / SPEC / "model" / "typ" / "curve.csv").read_text().splitlines()
-    fields = text[-1].split(",")
-    fields[1] = "2.46273"
-    path.write_text("\n".join(text[:-1] + [",".join(fields)]) + "\n")
-    curve = datasheet.read_curve(path)
+    curve = datasheet.read_curve(model_file_with(tmp_path, "curve.csv", -1, "2.46273"))
     assert curve["vout_model_v"][-1] == pytest.approx(2.46273)
 
 
 def test_a_curve_above_ten_times_its_peak_fails(tmp_path):
     print("model curve at 4.1 V from 400 mV peak, more than ten ideal diodes give")
-    path = tmp_path / "curve.csv"
-    text = (RUN / SPEC / "model" / "typ" / "curve.csv").read_text().splitlines()
-    fields = text[-1].split(",")
-    fields[1] = "4.1"
-    path.write_text("\n".join(text[:-1] + [",".join(fields)]) + "\n")
+    path = model_file_with(tmp_path, "curve.csv", -1, "4.1")
     with pytest.raises(datasheet.DatasheetError, match="at 400 mV peak"):
         datasheet.read_curve(path)
 
 
 def test_a_cold_start_that_settles_above_2_v_is_read(tmp_path):
     print("model cold start at fast_hot, STORE settling at 2.08 V with no shunt")
-    path = tmp_path / "cold.csv"
-    text = (RUN / SPEC / "model" / "typ" / "cold.csv").read_text().splitlines()
-    fields = text[-1].split(",")
-    fields[1] = "2.08353"
-    path.write_text("\n".join(text[:-1] + [",".join(fields)]) + "\n")
-    assert datasheet.read_cold(path)["store_v"][-1] == pytest.approx(2.08353)
+    cold = datasheet.read_cold(model_file_with(tmp_path, "cold.csv", -1, "2.08353"))
+    assert cold["store_v"][-1] == pytest.approx(2.08353)
 
 
 def test_a_curve_without_a_core_point_fails(tmp_path):
