@@ -235,8 +235,8 @@ lowest threshold at ss and 0 C, and its n-well is biased from the pump
 ladder. The first diode of a stage has its well on its cathode, which lowers
 its threshold while it conducts and leaves Vgs = Vbs = 0 in reverse. In
 stage 1 that cathode dips below VSS on each negative half-cycle, so the well
-takes current from the substrate there (2.1 uA at fast_hot with the kit's
-vertical PNPs, `make run-pnp`). The second diode has its well on the stage's
+takes current from the substrate there (2.1 uA at fast_hot, schematic with
+the kit's vertical PNPs, `make run-pnp`). The second diode has its well on the stage's
 input (VSS in stage 1), a static forward bias of one stage step that lowers
 its threshold further. A well on the output of the stage two below would
 forward-bias the cathode junction by 0.56 V at 1.4 V, and with its vertical
