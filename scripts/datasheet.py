@@ -246,10 +246,24 @@ def measured_at(rows, values, bench, corner):
     return found
 
 
+def row_cases(row, corners):
+    """[(where, run folder)] of each run of the row, as signoff names them: the
+    corner alone, or with the row's one at key ('typ temp=0.0', 'typ_temp_0.0')."""
+    at = row.get("at")
+    if not at:
+        return [(corner, corner) for corner in row_corners(row, corners)]
+    if len(at) != 1:
+        raise DatasheetError(f"row {row['name']}: the datasheet reads the runs of one at key, not {sorted(at)}")
+    (key, levels), = at.items()
+    levels = levels if isinstance(levels, list) else [levels]
+    return [(f"{corner} {key}={float(level)}", f"{corner}_{key}_{float(level)}")
+            for corner in row_corners(row, corners) for level in levels]
+
+
 def fill_from_logs(rows, values, corners, spec, netlist):
     """signoff keeps no figure at all of a row one of whose runs printed none.
-    For a row of the core's own benches, take each corner's figure from that
-    run's log where it printed one; return the rows so filled."""
+    For a row of the core's own benches, take each run's figure from its log
+    where it printed one; return the rows so filled."""
     filled = []
     for row in rows:
         bench = bench_of(row)
@@ -257,10 +271,10 @@ def fill_from_logs(rows, values, corners, spec, netlist):
             continue
         name = row["figure"].split(".", 1)[1]
         found = []
-        for corner in row_corners(row, corners):
-            figures = read_log(spec / bench / corner / "run.log", {name})
+        for where, folder in row_cases(row, corners):
+            figures = read_log(spec / bench / folder / "run.log", {name})
             if name in figures:
-                found.append((corner, figures[name], netlist))
+                found.append((where, figures[name], netlist))
         if found:
             values[row["name"]] = found
             filled.append(row["name"])
@@ -514,6 +528,13 @@ def figures_at(figures, corner):
     return [figure for figure in figures if figure[0].split()[0] == corner]
 
 
+def figures_of_case(figures, where):
+    """The figures of one run of row_cases: a corner's, or one at-case's."""
+    if " " not in where:
+        return figures_at(figures, where)
+    return [figure for figure in figures if figure[0] == where or figure[0].startswith(where + " ")]
+
+
 def corner_text(row, figures, corner, mixed=False, corners=CORNERS):
     if corner not in row_corners(row, corners):
         return "-"
@@ -559,7 +580,7 @@ def table(rows, values, statuses=None, corners=CORNERS):
             where, value, netlist = worst(row, figures)
             worst_text = f"{fmt(value)} at {where}" + (f" ({view(row, netlist)})" if mixed else "")
             # a corner without a figure may hide the worst: say so rather than name a worst
-            unmeasured = [corner for corner in row_corners(row, corners) if not figures_at(figures, corner)]
+            unmeasured = [where for where, _ in row_cases(row, corners) if not figures_of_case(figures, where)]
             if unmeasured:
                 worst_text = "no figure at " + ", ".join(unmeasured)
             if "min" not in row and "max" not in row:
