@@ -58,6 +58,24 @@ Wells that leaked at 70 C
    now lets 2.1 uA in from the substrate at fast_hot with the PNPs, in the
    direction that the diode conducts.
 
+Second diodes too slow at tt and 0 C
+   The move of the second wells to the stage's input halved each second
+   diode's static forward body bias, and at 0 C, where the threshold is
+   highest, the pump at tt fell from 1.2559 V into 1 uA (commit 3c27be5) to
+   1.0917 V (extracted). The rect bench ran only at the three sign-off
+   corners and did not show it; the row rect_out_temps now runs it at each
+   corner's process at 0 and 70 C. On the schematic the well two stages down
+   gives 1.357 V at tt and 0 C, but fails eta at ss and 70 C (above). No
+   mend was found, and the three attempts are recorded in
+   ``doc/attempts/rect_out_temps/``: wider diodes lose more swing to their
+   capacitance than their current gains (0.856 to 0.960 V); a resistor in
+   the two-steps-down tie lifts the well at 70 C only by passing the
+   junction current that eta counts as reverse current (89.9 % at best); and
+   narrow, short channels reach 1.157 V on the schematic. The ladder holds
+   no node between one and two stage steps below a cathode, where an ideal
+   tie at 1.5 steps gives 1.253 V. rect_out at tt and 0 C stands as out of
+   reach.
+
 Extracted core too slow to simulate
    Magic extracts each of a diode's 150 fingers as its own device, and a short
    transient ran about 100 times slower than the schematic. The extraction is

@@ -6,8 +6,9 @@ worked through it without simulation. A second reading of the
 plan and the specification added the cases R2-1 and R2-2. The first cut was
 then read as a design review (findings FC1 to FC12), the revised plan once
 more (PR1 to PR6), the landed design once more (RV1 to RV7), and the
-quasi-diodes at both ends of the temperature range and the release fed
-from RF (QD1, RL1); those tables follow the first. Each finding below
+quasi-diodes at both ends of the temperature range, the release fed from
+RF and the pump at both ends of the temperature range (QD1, RL1, RT1); those
+tables follow the first. Each finding below
 names the case that fails, how serious it is, what the design does about it,
 and the test or run that checks it. Where that test is not built yet, the
 table says so.
@@ -311,7 +312,8 @@ The landed design (corners and mismatch closed, rect_core drawn and
 extracted, the model and the datasheet) was read once more as a design
 review, against a whole CI run on a clean clone (findings RV1 to RV7). The
 quasi-diodes' wells were then run at each corner's process at 0 and 70 C
-(QD1), and the release level fed from RF (RL1).
+(QD1), the release level fed from RF (RL1), and the pump at 0 and 70 C
+(RT1).
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +413,9 @@ quasi-diodes' wells were then run at each corner's process at 0 and 70 C
      - Release rows name the 1 mV/us ramp; README's Operation gives the RF
        case.
      - Recorded run from STORE = 0.
+   * - RT1
+     - At tt and 0 C the pump gives 1.092 V into 1 uA: each second well one
+       stage step below its cathode.
+     - serious
+     - None found; three designs recorded, out of reach.
+     - Row rect_out_temps.

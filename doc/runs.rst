@@ -91,6 +91,87 @@ but top, thr and iq pass their budgets per run (``signoff/pending``, ci_cpu
 and top_cpu). The CI run of commit 95abd60 on the earlier well ties took
 2096 s of wall time and 8520 s of CPU with two long rect runs beside it.
 
+Rectifier at 0 and 70 C
+-----------------------
+
+``signoff sim signoff/rect_core.toml rect --corner typ,slow_cold,fast_hot
+--at temp=0,70 -j 6`` (the row rect_out_temps), 2026-12-26 between 17:25
+and 17:29, extracted core with its fingers merged and its well junctions,
+each corner's passives, 350 mV peak at the pump input, 1 uA load and the
+1.4 V bench shunt, on the present design (commit 1b95b5c's circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - 0 C
+     - 70 C
+   * - tt, typical passives
+     - 1.0917 V (missed)
+     - 1.4037 V
+   * - ss, slow_cold's passives
+     - 0.6009 V (missed, slow_cold)
+     - 1.3929 V
+   * - ff, fast_hot's passives
+     - 1.3954 V
+     - 1.4096 V
+
+The same bench at tt and 0 C on commit 3c27be5, whose second wells sat on
+the output of the stage two below, read 1.2559 V.
+
+Attempts at tt and 0 C, 2026-12-26 between 16:48 and 17:25, each on a
+scratch copy of the schematic (not drawn), with ``signoff sim
+signoff/rect_core.toml rect --corner typ --at temp=0 --schematic``. The
+whole bench gave 1.0689 V for the design in the macro (1.0917 V extracted)
+and 1.3575 V with the second wells two stages down. The quick figures come
+from copies of the bench that print STORE at the end of the first settling
+at 9.15 MHz, an ideal 348.25 mV peak on the pump input, and stop; that
+figure is 1.0672 V for the design in the macro. Quasi-diode eta is
+``signoff sim signoff/skov_harvest.toml qd --corner typ,slow_cold,fast_hot
+--at temp=0,70 -j 6`` with the same change in the bench, worst of the ten
+positions at every crossing, which was at ss and 70 C in every case below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tt, 0 C
+     - eta at ss, 70 C
+   * - second diode twice, three times; both diodes twice (whole bench)
+     - 0.9604, 0.8556, 0.9376 V
+     - not run
+   * - second well two stages down, directly
+     - 1.3575 V (whole bench)
+     - 75.27 %
+   * - the same through 40 kOhm, 1 MOhm, 3 MOhm, 10 MOhm (quick)
+     - 1.2821, 1.2667, 1.2541 V, not settled
+     - 80.07, 88.38, 89.44, 89.91 % (20 kOhm 77.52 %, 100 kOhm 83.24 %,
+       300 kOhm 86.24 %)
+   * - the same through 40 kOhm with an ideal 5 pF from the well to its
+       cathode (quick)
+     - 1.3387 V
+     - not run
+   * - ideal well source 1.3, 1.5, 1.7 stage steps below the cathode; 1.5
+       steps behind 0.5 MOhm, 2 MOhm, 2 MOhm with 5 pF (quick)
+     - 1.1878, 1.2526, 1.3282 V; 1.1215, 1.1211, 1.1708 V
+     - not run
+   * - L of the first or second diode from 0.13 to 0.5 um (quick)
+     - 1.0442 to 1.0756 V
+     - not run
+   * - finger width 1 um; 0.5, 0.3, 0.2 um with L = 0.2 and 0.25 um (quick)
+     - 1.1195 V; 1.1516, 1.1512, 1.1404 V
+     - not run
+   * - 0.5 um fingers, L = 0.2 um, 1.5 mm first and 1.0 mm second diodes
+       (quick, the best)
+     - 1.1565 V
+     - not run
+   * - 0.5 um fingers, L = 0.2 um, second well two stages down through
+       1 and 3 MOhm
+     - not run
+     - 87.35, 88.37 %
+
+The three attempts are recorded in ``doc/attempts/rect_out_temps/``.
+
 Wells on the cathode and the stage's input
 ------------------------------------------
 

@@ -36,7 +36,7 @@ same run.
 
 | row | limit | view | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| rect_out | at least 1.2 V | extracted | 1.388 V | 0.601 V | 1.410 V | missed at slow_cold, out of reach (four designs recorded) |
+| rect_out | at least 1.2 V | extracted | 1.388 V | 0.601 V | 1.410 V | missed at slow_cold, out of reach (four designs recorded); also missed at tt and 0 C (rect_out_temps) |
 | rect_out_250 (stretch) | at least 1.2 V | extracted | 0.369 V | -0.398 V | 1.262 V | missed at typ and slow_cold |
 | qd_eta | at least 90 % | schematic | 97.3 % | 98.1 % | 95.7 % | met |
 | release (1 mV/us ramp) | 0.88 to 1.12 V | schematic wake path, extracted core | 1.000 V | 0.987 V | 1.059 V | met |
@@ -54,22 +54,28 @@ same run.
 | model_cold_start (stretch) | printed | model | 102 us | 1217 us | 15.0 us | printed |
 | iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 607 nA | met |
 | qd_eta_temps (own) | at least 90 % at 0 and 70 C | schematic | 95.8 % | 95.6 % | 95.7 % | met |
+| rect_out_temps (own) | at least 1.2 V at 0 and 70 C | extracted | 1.092 V | 0.601 V | 1.395 V | missed at tt and 0 C and at ss and 0 C, out of reach (three and four designs recorded) |
 | model_eta (own) | at least 90 % | model | 97.3 % | | | met |
 | main_slope (own) | at least 0 mV/us | schematic wake path, extracted core | 2.64 | -0.42 | 18.3 | missed at slow_cold, out of reach (four records) |
 | rect_vdd (own) | at least -10 mV | extracted | +188 mV | -199 mV | +9.6 mV | missed at slow_cold, out of reach (follows rect_out) |
 | ramp_out (own) | at most 0.1 V | schematic wake path, extracted core | 38 mV | 52 mV | 45 mV | met |
 
-qd_eta_temps runs each corner's process and passives at 0 and 70 C; its
-columns give the worse of the two temperatures.
+qd_eta_temps and rect_out_temps run each corner's process and passives at
+0 and 70 C; their columns give the worse of the two temperatures.
 
 The pump misses 1.2 V into 1 uA at slow_cold: it settles at 0.601 V there,
 below the release level, so the whole macro's STORE falls at 0.42 mV/us with
 the core on (main_slope), toward the disconnect level. No design inside the
 kit's recommended MIM total reaches 1.2 V at ss and 0 C; the four designs
 tried are recorded in `doc/attempts/rect_out/`, and the locked limits hold
-the row out of reach. At ss and 70 C with slow_cold's passives the pump
-reaches 1.393 V (a recorded run, extracted). At 250 mV the pump reaches
-0.37 V at typ and cannot feed 1 uA at all at slow_cold.
+the row out of reach. rect_out also misses at tt and 0 C: the pump gives
+1.092 V into 1 uA there (rect_out_temps, extracted), because each second
+diode's well sits one stage step below its cathode and the threshold is
+highest at 0 C. A well two steps down reaches 1.36 V there on the schematic
+but fails quasi-diode eta at ss and 70 C, and the three designs tried are
+recorded in `doc/attempts/rect_out_temps/`. At 70 C the pump reaches 1.393 V
+(ss), 1.404 V (tt) and 1.410 V (ff), and at ff and 0 C 1.395 V. At 250 mV
+the pump reaches 0.37 V at typ and cannot feed 1 uA at all at slow_cold.
 
 The rect benches settle the ladder at 9.15 and then 91.5 MHz, calibrate the
 source and run one pass of 2 us at 915 MHz, and print a figure only from a
@@ -238,7 +244,8 @@ stage 1 that cathode dips below VSS on each negative half-cycle, so the well
 takes current from the substrate there (2.1 uA at fast_hot, schematic with
 the kit's vertical PNPs, `make run-pnp`). The second diode has its well on the stage's
 input (VSS in stage 1), a static forward bias of one stage step that lowers
-its threshold further. A well on the output of the stage two below would
+its threshold further. That is too little at tt and 0 C, where the pump
+gives 1.092 V into 1 uA. A well on the output of the stage two below would
 forward-bias the cathode junction by 0.56 V at 1.4 V, and with its vertical
 PNP that junction cuts eta to 75 % at ss and 70 C (`doc/design_notes.rst`).
 
