@@ -9,7 +9,8 @@
 * substrate for part of the cycle.
 * The second well sits on WB, the stage's input, a static forward bias of
 * one stage step at the cathode. At two steps (0.56 V at 1.4 V) the cathode
-* junction and its vertical PNP cut eta to 75 % at ss and 70 C.
+* junction and its vertical PNP cut eta to 75 % at ss and 70 C; one step
+* leaves the pump at 1.09 V into 1 uA at tt and 0 C.
 XD1 IN P WA qdiode
 XD2 P OUT WB qdiode
 

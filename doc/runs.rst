@@ -10,21 +10,24 @@ first cut's runs follow, kept for the record.
 Whole sign-off run in CI
 ------------------------
 
-``CI=true HOME= bash .ci/run`` on a clean clone of commit 987fc12,
-2026-12-26 between 14:00 and 14:24, on an otherwise idle host, extracted
+``CI=true HOME= bash .ci/run`` on a clean clone of commit 5df23b5,
+2026-12-26 between 17:32 and 17:55, on an otherwise idle host, extracted
 core with its fingers merged and its well junctions, schematic wake path:
-rect_core SIGNOFF OPEN (rect_out at slow_cold, 0.6009 V, out of reach and
-pending), skov_harvest SIGNOFF OPEN (rect_out at slow_cold; rect_vdd at
-slow_cold, -199.1 mV; model_agree at slow_cold, 6.56 %; main_slope at
-slow_cold, -0.416 mV/us; all in ``signoff/pending``), the planted faults
-caught (3 of 3 in skov_harvest, 1 of 1 in rect_core), 1414 s of wall time and
-5749 s (96 minutes) of CPU on 8 cores, exit status 0. The figures are in the
+rect_core SIGNOFF OPEN (rect_out at slow_cold, 0.6009 V, and rect_out_temps
+at tt and 0 C, 1.0917 V, and at ss and 0 C, both out of reach and pending),
+skov_harvest SIGNOFF OPEN (rect_out at slow_cold; rect_vdd at slow_cold,
+-199.1 mV; model_agree at slow_cold, 6.56 %; main_slope at slow_cold,
+-0.416 mV/us; all in ``signoff/pending``), the planted faults caught (3 of 3
+in skov_harvest, 1 of 1 in rect_core), 1381 s of wall time and 5918 s
+(99 minutes) of CPU on 8 cores, exit status 0. The figures are in the
 README's results table, in ``doc/datasheet.md`` and in
-``doc/datasheet_table.md``. No thr log of the 53 mentions gmin or source
-stepping, the transient fallback or 'timestep too small'.
+``doc/datasheet_table.md``. Every figure matches the CI run of commit 987fc12
+(1414 s, 5749 s of CPU) except model_agree at typ, 0.61 % against 0.59 %
+there and in the CI run of commit 1b95b5c, with the model bench, the
+extraction and the model's inputs unchanged; the cause was not looked into.
 
-Wall time of each run, one thread each, from its run folder's file times
-(CPU time is not kept per run):
+Wall time of each run, one thread each, from the first and last file times
+of its run folder (CPU time is not kept per run):
 
 .. list-table::
    :header-rows: 1
@@ -35,60 +38,65 @@ Wall time of each run, one thread each, from its run folder's file times
      - fast_hot
      - plan's CPU table
    * - top
-     - 733 s
-     - 850 s
-     - 822 s
+     - 714 s
+     - 796 s
+     - 778 s
      - 500 s
    * - rect (skov_harvest)
-     - 172 s
-     - 156 s
-     - 186 s
+     - 138 s
+     - 132 s
+     - 151 s
      - 250 s
    * - rect (rect_core)
-     - 156 s
-     - 146 s
-     - 173 s
+     - 138 s
+     - 124 s
+     - 145 s
+     - 250 s
+   * - rect (rect_core, rect_out_temps), 0 C and 70 C
+     - 129 s, 131 s
+     - 126 s, 126 s
+     - 135 s, 127 s
      - 250 s
    * - rect_low
-     - 151 s
-     - 156 s
-     - 164 s
+     - 114 s
+     - 132 s
+     - 144 s
      - 250 s
    * - model
-     - 134 s
-     - 133 s
-     - 107 s
+     - 108 s
+     - 108 s
+     - 98 s
      - 250 s
    * - thr
-     - 20 s
-     - 19 s, and 20.3 s a mismatch sample on average, 29.6 s at most
-       (1016 s for 50)
-     - 26 s
+     - 23 s
+     - 17 s, and 18.2 s a mismatch sample on average, 25 s at most
+       (908 s for 50)
+     - 21 s
      - 18 s a run
    * - iq
-     - 31 s
+     - 26 s
      - -
-     - 38 s
+     - 27 s
      - 30 s
    * - on
-     - 29 s
-     - 24 s
-     - 20 s
+     - 22 s
+     - 19 s
+     - 22 s
      - 30 s
    * - ramp
-     - 20 s
-     - 16 s
-     - 17 s
+     - 21 s
+     - 14 s
+     - 22 s
      - 30 s
    * - refloop, qd
+     - 4 s, 0 s
      - 3 s, 1 s
-     - 3 s, 1 s
-     - 2 s, 1 s
+     - 2 s, 0 s
      -
 
 The whole run lies inside the plan's CPU total, and no run passes 900 s,
-but top, thr and iq pass their budgets per run (``signoff/pending``, ci_cpu
-and top_cpu). The CI run of commit 95abd60 on the earlier well ties took
+but top and thr pass their budgets per run (``signoff/pending``, ci_cpu and
+top_cpu). The CI run of commit 95abd60 on the earlier well ties took
 2096 s of wall time and 8520 s of CPU with two long rect runs beside it.
 
 Rectifier at 0 and 70 C

@@ -247,8 +247,9 @@ def measured_at(rows, values, bench, corner):
 
 
 def row_cases(row, corners):
-    """[(where, run folder)] of each run of the row, as signoff names them: the
-    corner alone, or with the row's one at key ('typ temp=0.0', 'typ_temp_0.0')."""
+    """[(where, run folder)] of each run of the row, as signoff run names them:
+    the corner alone, or with the row's one at key and its level as the
+    configuration writes it ('typ temp=0', 'typ_temp_0' for temp = [0, 70])."""
     at = row.get("at")
     if not at:
         return [(corner, corner) for corner in row_corners(row, corners)]
@@ -256,7 +257,7 @@ def row_cases(row, corners):
         raise DatasheetError(f"row {row['name']}: the datasheet reads the runs of one at key, not {sorted(at)}")
     (key, levels), = at.items()
     levels = levels if isinstance(levels, list) else [levels]
-    return [(f"{corner} {key}={float(level)}", f"{corner}_{key}_{float(level)}")
+    return [(f"{corner} {key}={level}", f"{corner}_{key}_{level}")
             for corner in row_corners(row, corners) for level in levels]
 
 

@@ -549,8 +549,9 @@ def test_a_row_at_temperatures_names_each_run_as_signoff_does():
     assert datasheet.row_cases({"figure": "rect.vout"}, ("typ", "fast_hot")) == [("typ", "typ"),
                                                                                  ("fast_hot", "fast_hot")]
     assert datasheet.row_cases(TEMPS, ("typ", "slow_cold")) == [
-        ("typ temp=0.0", "typ_temp_0.0"), ("typ temp=70.0", "typ_temp_70.0"),
-        ("slow_cold temp=0.0", "slow_cold_temp_0.0"), ("slow_cold temp=70.0", "slow_cold_temp_70.0")]
+        ("typ temp=0", "typ_temp_0"), ("typ temp=70", "typ_temp_70"),
+        ("slow_cold temp=0", "slow_cold_temp_0"), ("slow_cold temp=70", "slow_cold_temp_70")]
+    assert datasheet.row_cases(dict(TEMPS, at={"temp": 35.5}), ("typ",)) == [("typ temp=35.5", "typ_temp_35.5")]
     with pytest.raises(datasheet.DatasheetError, match="one at key"):
         datasheet.row_cases(dict(TEMPS, at={"temp": [0, 70], "vdd": 1.0}), ("typ",))
 
@@ -559,7 +560,7 @@ def test_the_core_row_at_temperatures_shows_both_values_of_each_corner(run_copy)
     print("rect_out_temps of the synthetic core run")
     text = datasheet.render(collect(run_copy), "run")
     assert ("| rect_out_temps (own) | at least 1.2 | V | extracted | 1.05 to 1.41 (2 values) | 1.25 to 1.38 "
-            "(2 values) | 1.36 to 1.4 (2 values) | 1.05 at typ temp=0.0 | missed, pending |") in text
+            "(2 values) | 1.36 to 1.4 (2 values) | 1.05 at typ temp=0 | missed, pending |") in text
 
 
 def test_a_dropped_row_at_temperatures_is_read_from_each_runs_log(run_copy):
@@ -567,21 +568,21 @@ def test_a_dropped_row_at_temperatures_is_read_from_each_runs_log(run_copy):
     values = run_copy / "rect_core" / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
                               if not line.startswith("rect_out_temps,")))
-    logs = {"typ_temp_0.0": 1.31, "typ_temp_70.0": 1.22, "slow_cold_temp_0.0": None,
-            "slow_cold_temp_70.0": 1.38, "fast_hot_temp_0.0": 1.36, "fast_hot_temp_70.0": 1.4}
+    logs = {"typ_temp_0": 1.31, "typ_temp_70": 1.22, "slow_cold_temp_0": None,
+            "slow_cold_temp_70": 1.38, "fast_hot_temp_0": 1.36, "fast_hot_temp_70": 1.4}
     for folder, value in logs.items():
         path = run_copy / "rect_core" / "spec" / "rect" / folder / "run.log"
         path.parent.mkdir(parents=True)
         path.write_text("pass 1: store 1.3 V\n" + (f"vout = {value}\n" if value is not None else ""))
     run = collect(run_copy)
     assert run.core_filled == ["rect_out_temps"]
-    assert run.core_values["rect_out_temps"][:2] == [("typ temp=0.0", 1.31, "layout"),
-                                                     ("typ temp=70.0", 1.22, "layout")]
-    assert "slow_cold temp=0.0" not in [where for where, _, _ in run.core_values["rect_out_temps"]]
+    assert run.core_values["rect_out_temps"][:2] == [("typ temp=0", 1.31, "layout"),
+                                                     ("typ temp=70", 1.22, "layout")]
+    assert "slow_cold temp=0" not in [where for where, _, _ in run.core_values["rect_out_temps"]]
     line = row_line(datasheet.render(run, "run"), "rect_out_temps (own)")
-    assert "| 1.22 to 1.31 (2 values) | 1.38 | 1.36 to 1.4 (2 values) | no figure at slow_cold temp=0.0 |" in line
-    (run_copy / "rect_core" / "spec" / "rect" / "typ_temp_70.0" / "run.log").unlink()
-    with pytest.raises(datasheet.DatasheetError, match="typ_temp_70.0"):
+    assert "| 1.22 to 1.31 (2 values) | 1.38 | 1.36 to 1.4 (2 values) | no figure at slow_cold temp=0 |" in line
+    (run_copy / "rect_core" / "spec" / "rect" / "typ_temp_70" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="typ_temp_70"):
         collect(run_copy)
 
 

@@ -29,7 +29,7 @@ figure comes from its extracted netlist, with the kit's well junctions added
 on the pump wells. The wake path is simulated from its schematic, with the
 extracted core inside the macro. The table gives the figures of the whole
 sign-off run in CI of 2026-12-26 (`.ci/run` on a clean clone of commit
-987fc12, `doc/runs.rst`). Only `SIGNOFF PASS` is signed off: that run ended
+5df23b5, `doc/runs.rst`). Only `SIGNOFF PASS` is signed off: that run ended
 `SIGNOFF OPEN` for both configurations, with the items below listed in
 `signoff/pending`. [doc/datasheet.md](doc/datasheet.md) is generated from the
 same run.
@@ -50,7 +50,7 @@ same run.
 | load_on | at most 50 mV | schematic wake path, extracted core | 0.72 mV | 1.08 mV | 0.50 mV | met |
 | main | one release | schematic wake path, extracted core | 1 | 1 | 1 | met |
 | main_typ | at most 50 mV | schematic wake path, extracted core | 0.58 mV | | | met |
-| model_agree | at most 5 % | model against extracted | 0.59 % | 6.56 % | 0.58 % | missed at slow_cold |
+| model_agree | at most 5 % | model against extracted | 0.61 % | 6.56 % | 0.58 % | missed at slow_cold |
 | model_cold_start (stretch) | printed | model | 102 us | 1217 us | 15.0 us | printed |
 | iq_hot (own, stretch) | at most 1000 nA | schematic wake path, extracted core | | | 607 nA | met |
 | qd_eta_temps (own) | at least 90 % at 0 and 70 C | schematic | 95.8 % | 95.6 % | 95.7 % | met |
@@ -94,8 +94,8 @@ and the inductor's Q is 30. With RF off at fast_hot and 1.4 V the pump leaks
 0.61 uA back from STORE, so the 1 nF store carries the 1 uA core for 383 us
 (370 us at typ) after the feed stops (iq bench, same run).
 
-CI's whole run took 1414 s of wall time and 5749 s (96 minutes) of CPU on
-8 cores, on an otherwise idle host. top took 733 to 850 s a corner against
+CI's whole run took 1381 s of wall time and 5918 s (99 minutes) of CPU on
+8 cores, on an otherwise idle host. top took 714 to 796 s a corner against
 the plan's 500 s (`signoff/pending`, ci_cpu and top_cpu).
 
 ![STORE, VLOAD and OUT through release](doc/top_typ.png)
@@ -143,7 +143,7 @@ this at each corner, compares the model with the extracted core at 250, 300
 and 350 mV peak, and prints the model's cold-start time into 1 nF at 350 mV
 peak. The held core settles at 9.15 and 91.5 MHz and then at 915 MHz, and its
 current is the integral of the written waveform. In the CI run of 2026-12-26
-the model agreed with the extracted core within 0.59 % at typ and 0.58 % at
+the model agreed with the extracted core within 0.61 % at typ and 0.58 % at
 fast_hot. At slow_cold the pump cannot feed 1 uA at 250 mV even into 0 V;
 the model is within 5 to 12 mV of the core at each level there, but at
 300 mV the core's output is 0.114 V, so the relative error reads 6.56 % and
@@ -154,7 +154,7 @@ stage's input").
 
 Rectifier output into 1 uA against RF peak at the pump input, the model's
 line and the extracted core's points at 250, 300 and 350 mV (model bench of
-the CI run of 2026-12-26, commit 987fc12). The bench's load is an ideal
+the CI run of 2026-12-26, commit 5df23b5). The bench's load is an ideal
 1 uA sink, so below 0 V the pump cannot feed 1 uA even into 0 V.
 
 ![Cold start into 1 nF at 350 mV peak, model](doc/cold_start.png)
@@ -207,8 +207,8 @@ make test    # unit tests, then signoff run on every configuration (what CI runs
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
 the open items, its wall time and its CPU time. The run of 2026-12-26 on a
-clean clone of commit 987fc12 (`doc/runs.rst`) took 1414 s of wall time and
-5749 s (96 minutes) of CPU on 8 cores of an otherwise idle host.
+clean clone of commit 5df23b5 (`doc/runs.rst`) took 1381 s of wall time and
+5918 s (99 minutes) of CPU on 8 cores of an otherwise idle host.
 
 ## Ports
 
