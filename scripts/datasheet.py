@@ -530,9 +530,8 @@ def figures_at(figures, corner):
 
 
 def figures_of_case(figures, where):
-    """The figures of one run of row_cases: a corner's, or one at-case's."""
-    if " " not in where:
-        return figures_at(figures, where)
+    """The figures of one run of row_cases, a corner's or one at-case's, its
+    mismatch samples included."""
     return [figure for figure in figures if figure[0] == where or figure[0].startswith(where + " ")]
 
 
